@@ -1,0 +1,14 @@
+* Generated from cells/caps2.sch by make netlists (xschem -n -s -q -x); do not edit.
+.subckt caps2 TOPP TOPN SBP SBN CAT CAB CBT CBB
+*.PININFO TOPP:B TOPN:B SBP:B SBN:B CAT:B CAB:B CBT:B CBB:B
+XCSP TOPP SBP cap_cmim w=18.204u l=18.204u m=1
+XCSN TOPN SBN cap_cmim w=18.204u l=18.204u m=1
+XCIA0 CAT CAB cap_cmim w=18.204u l=18.204u m=1
+XCIA1 CAT CAB cap_cmim w=18.204u l=18.204u m=1
+XCIA2 CAT CAB cap_cmim w=18.204u l=18.204u m=1
+XCIA3 CAT CAB cap_cmim w=18.204u l=18.204u m=1
+XCIB0 CBT CBB cap_cmim w=18.204u l=18.204u m=1
+XCIB1 CBT CBB cap_cmim w=18.204u l=18.204u m=1
+XCIB2 CBT CBB cap_cmim w=18.204u l=18.204u m=1
+XCIB3 CBT CBB cap_cmim w=18.204u l=18.204u m=1
+.ends

@@ -1,0 +1,52 @@
+"""Ideal behavioural loop of dsm (no circuit), in the y (circuit) domain.
+
+Architecture, section 2, with signals in units of FS and s[n] = (-1)^n:
+
+    u[n]  = s[n] x[n]                               input chopper
+    y1[n] = -y1[n-1] - a1 (u[n-1] - v[n-1])         a1 = 0.5
+    y2[n] = -y2[n-1] - a2 y1[n-1]                   a2 = 0.25
+    q[n]  = u[n] + 4 y1[n] + 8 y2[n]                passive adder, weights 1:4:8
+    v[n]  = sign(q[n])                              v = +1 when q >= 0
+
+Multiplying by s gives the low-pass feed-forward loop with NTF (1 - z^-1)^2 and STF 1, so the
+demodulated bitstream d = s v has mean x. The run starts at n = 0 from the state
+(y1[0], y2[0]); reset clears the integrating capacitors, so the default state is (0, 0).
+"""
+from collections import namedtuple
+
+import numpy as np
+
+A1 = 0.5    # Cs1 / Ci1
+A2 = 0.25   # Cs2 / Ci2
+
+LoopRun = namedtuple("LoopRun", "out chop y1 y2")
+LoopRun.__doc__ = """One run of the ideal loop: OUT and CHOP bits as the chip gives them
+(int8, 0/1) and the integrator outputs y1, y2 (float, units of FS), one value per sample."""
+
+
+def simulate(x, n0_state=(0.0, 0.0), a1=A1, a2=A2):
+    """Run the ideal loop on the input x[n] (units of FS, one value a sample).
+
+    n0_state = (y1[0], y2[0]). Returns LoopRun(out, chop, y1, y2)."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size == 0:
+        raise ValueError("x must be a non-empty 1-D sequence of input samples")
+    n_samples = x.size
+    s = [1.0 if n % 2 == 0 else -1.0 for n in range(n_samples)]    # s[n] = (-1)^n
+    u = [s[n] * x[n] for n in range(n_samples)]
+    y1 = [0.0] * n_samples
+    y2 = [0.0] * n_samples
+    v = [0.0] * n_samples
+
+    y1[0], y2[0] = float(n0_state[0]), float(n0_state[1])
+    q = u[0] + 4 * y1[0] + 8 * y2[0]
+    v[0] = 1.0 if q >= 0 else -1.0
+    for n in range(1, n_samples):
+        y1[n] = -y1[n - 1] - a1 * (u[n - 1] - v[n - 1])
+        y2[n] = -y2[n - 1] - a2 * y1[n - 1]
+        q = u[n] + 4 * y1[n] + 8 * y2[n]
+        v[n] = 1.0 if q >= 0 else -1.0
+
+    out = (np.array(v) > 0).astype(np.int8)      # OUT = 1 means v = +1
+    chop = (np.array(s) < 0).astype(np.int8)     # CHOP = 1 means s = -1
+    return LoopRun(out, chop, np.array(y1), np.array(y2))
