@@ -14,12 +14,40 @@ NETLISTS := $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 netlists: $(NETLISTS)
 
 # xschem wants a writable ~/.xschem; with an empty HOME it is made here.
+# $(call netlist,CELL,OUTDIR): netlist cells/CELL.sch into OUTDIR/CELL.spice with its header.
+netlist = mkdir -p $(HOME)/.xschem $(2) && (cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(2)) -N $(1).spice $(1).sch >/dev/null) && \
+	sed -i -e '1i * Generated from cells/$(1).sch by make netlists (xschem -n -s -q -x); do not edit.' \
+	  -e '/^\*\* sch_path:/d' $(2)/$(1).spice
+
 cells/%.spice: cells/%.sch
-	@mkdir -p $(HOME)/.xschem
-	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(CURDIR)/cells -N $*.spice $*.sch >/dev/null
-	sed -i -e '1i * Generated from cells/$*.sch by make netlists (xschem -n -s -q -x); do not edit.' -e '/^\*\* sch_path:/d' $@
+	$(call netlist,$*,cells)
+
+# The modulator at tt on chopped DC inputs of +-0.5 FS; prints the decimated (sinc2) results.
+demo:
+	signoff sim signoff/dsm.toml dsm_tt --corner tt
+
+# pytest, the generated netlists against their schematics, then the whole sign-off (only a
+# last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is pending).
+test: pytest netlist-check signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Regenerates every netlist in a scratch folder and compares it with the committed one.
+netlist-check:
+	@rm -rf build/netlist-check
+	@set -e; $(foreach c,$(CELLS),$(call netlist,$(c),build/netlist-check); \
+	  cmp -s build/netlist-check/$(c).spice cells/$(c).spice || { echo "stale netlist: cells/$(c).spice"; exit 1; };) \
+	echo "netlists: $(words $(CELLS)) match their schematics"
+
+signoff:
+	@mkdir -p build
+	signoff run signoff/dsm.toml 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off failed"; exit 1; }
+
+pending:
+	@echo "---- signoff/pending ----"; cat signoff/pending
 
 clean:
 	rm -rf build

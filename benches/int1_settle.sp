@@ -5,8 +5,8 @@
 * x = -0.8 FS DC, D held at v = +1, trim code 16: cycle 4 takes y1 to +0.9 FS; cycle 5 is the
 * measured step: flip, input charge at P2, DAC at P2D, to -0.8 FS (a 1.7 FS differential step).
 * Run 1 is the clocked run; run 2 holds P2/P2D high for 2 us from cycle 5's P2 for the final
-* value (DR-7). settle_ns = last exit from +-0.05 % of the step, from P2 rise; err85_pct = error
-* at 85 ns in % of the step.
+* value (DR-7). settle_ns = last exit from +-0.05 % of the step, counted from the start of the mirror's
+* break (1.4 ns before P2 rises); err85_pct = error 85 ns after it, in % of the step.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .param tclk=195.3125n tp2={5*tclk+97.5n} hold=0
@@ -40,18 +40,19 @@ reset
 tran 0.05n 1.17u 0.5u 0.2n
 let y1 = v(y1p) - v(y1n)
 let yinf = tran1.yinf
-meas tran ystart find y1 at=1.0740625u
+* y1 just before the mirror's break (5 T + 95.9 ns); the step starts at the break (96.1 ns)
+meas tran ystart find y1 at=1.0724625u
 let step = abs(yinf - ystart)
 let band = 0.0005 * step
 let err = abs(y1 - yinf) - band
 * last exit from the band within P2 (ends 1.1698 us); still outside at P2 end: all of P2
-meas tran tlast when err=0 cross=last from=1.0740625u to=1.1698u
+meas tran tlast when err=0 cross=last from=1.0726625u to=1.1698u
 meas tran eend find err at=1.1698u
 if eend > 0
   let tlast = 1.1698u
 end
-meas tran y85 find y1 at=1.1590625u
-let settle_ns = (tlast - 1.0740625u) * 1e9
+meas tran y85 find y1 at=1.1576625u
+let settle_ns = (tlast - 1.0726625u) * 1e9
 let err85_pct = 100 * abs(y85 - yinf) / step
 let y1_start_fs = ystart / 0.2
 let y1_final_fs = yinf / 0.2
