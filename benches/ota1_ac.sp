@@ -1,0 +1,169 @@
+* ota1_ac: OTA1 open-loop gain, unity-gain frequency, loop phase margin at beta 0.6, gain at the swing ends, output CM, slew, power
+*
+* Four ota1 instances, each with its own VDDA source and its own bias cell (IBIAS 10 uA pushed in):
+*   XA  open loop, outputs held at the operating point (differential 0):      dc_gain_db, gbw_mhz, cm_out_v, cm_err_mv, vctrl_v, power_mw
+*   XL  open loop, outputs held at 0.16 / 0.36 V (differential -0.2 V):        a0_lo_db
+*   XH  open loop, outputs held at 0.36 / 0.16 V (differential +0.2 V):        a0_hi_db
+*   XF  integrator loop closed by capacitors (charge-transfer phase of int1):  pm_deg, slew_vus
+* Loads (int1 in its charge-transfer phase, one side): Ci 16 pF from each output back to the
+* opposite virtual ground, Cs1 8 pF + Cref1 2 pF + 0.7 pF parasitics (switches, plates, the
+* input-pair gate) from each virtual ground to ground: beta = 16/26.7 = 0.60; the output sees
+* Ci in series with 10.7 pF (6.4 pF) plus 1 pF of wiring and mirror switches to ground.
+* The open-loop instances carry 7 pF from each output to ground, the same load.
+*
+* Bench-only DC paths (design review DR-5), none acts at the measured frequencies:
+* - DC-only differential loop: the differential output minus its target is fed back to the
+*   differential input through a 1 G ohm / 1 F low-pass (pole 0.16 nHz). In .op the loop holds
+*   the outputs at the target; in .ac and .tran the feedback is frozen (open loop).
+* - DC servo on the SC CMFB node VC (no DC path through its capacitors): VC is tied through a
+*   1 MH inductor to the output CM, the value the refresh capacitors (discharged to VCMO in P1,
+*   put across output and VC in P2) converge to. The inductor is a short in .op (gate leakage
+*   cannot pull VC) and 6 G ohm or more from 1 kHz up, far above the 0.4 pF sense capacitors.
+* - The virtual grounds of XF get their DC (VCMI plus the DC loop) through 1 MH inductors too.
+* P2 is held high and P1 low: the refresh capacitors sit across output and VC as in the
+* charge-transfer phase.
+* Loop gain of XF: the loop is broken at the OTA input gates by a differential voltage source
+* in series with each gate (gate = virtual ground +- vx/2, ideal drivers; the input-pair gate
+* capacitance is part of the 0.7 pF on the virtual ground). T = -vg_diff / vin_diff.
+
+.param vcmi=0.2 vcmo=0.26 vt=0.2 kfb=1
+Vcmo vcmo 0 {vcmo}
+Vp1 p1 0 0
+Vp2 p2 0 {vddd}
+Vac acin 0 dc 0 ac 1
+Vib2 ib2 0 {vdd}
+
+
+Vta tga 0 0
+Vtl tgl 0 {-vt}
+Vth tgh 0 {vt}
+VddA vdda_a 0 {vdd}
+VddL vdda_l 0 {vdd}
+VddH vdda_h 0 {vdd}
+VddF vdda_f 0 {vdd}
+* open-loop instance A
+Iibiasa vdda_a ibiasa 10u
+XBa ibiasa iba ib2 vdda_a 0 bias
+XA inpa inna outpa outna vcmo p1 p2 iba vdda_a 0 ota1
+CLpa outpa 0 7p
+CLna outna 0 7p
+Bfba fbxa 0 V = -{kfb}*(v(outpa)-v(outna)-v(tga))
+Rfba fbxa fba 1G
+Cfba fba 0 1
+Binpa inpa 0 V = {vcmi} + 0.5*v(fba) + 0.5*v(acin)
+Binna inna 0 V = {vcmi} - 0.5*v(fba) - 0.5*v(acin)
+Ecma vcha 0 outpa 0 0.5
+Ecmax vcsa vcha outna 0 0.5
+Lsva xa.vc vcsa 1Meg
+* open-loop instance L
+Iibiasl vdda_l ibiasl 10u
+XBl ibiasl ibl ib2 vdda_l 0 bias
+XL inpl innl outpl outnl vcmo p1 p2 ibl vdda_l 0 ota1
+CLpl outpl 0 7p
+CLnl outnl 0 7p
+Bfbl fbxl 0 V = -{kfb}*(v(outpl)-v(outnl)-v(tgl))
+Rfbl fbxl fbl 1G
+Cfbl fbl 0 1
+Binpl inpl 0 V = {vcmi} + 0.5*v(fbl) + 0.5*v(acin)
+Binnl innl 0 V = {vcmi} - 0.5*v(fbl) - 0.5*v(acin)
+Ecml vchl 0 outpl 0 0.5
+Ecmlx vcsl vchl outnl 0 0.5
+Lsvl xl.vc vcsl 1Meg
+* open-loop instance H
+Iibiash vdda_h ibiash 10u
+XBh ibiash ibh ib2 vdda_h 0 bias
+XH inph innh outph outnh vcmo p1 p2 ibh vdda_h 0 ota1
+CLph outph 0 7p
+CLnh outnh 0 7p
+Bfbh fbxh 0 V = -{kfb}*(v(outph)-v(outnh)-v(tgh))
+Rfbh fbxh fbh 1G
+Cfbh fbh 0 1
+Binph inph 0 V = {vcmi} + 0.5*v(fbh) + 0.5*v(acin)
+Binnh innh 0 V = {vcmi} - 0.5*v(fbh) - 0.5*v(acin)
+Ecmh vchh 0 outph 0 0.5
+Ecmhx vcsh vchh outnh 0 0.5
+Lsvh xh.vc vcsh 1Meg
+
+* closed-loop instance: integrator feedback network, loop broken at the gates
+Iibf vdda_f ibiasf 10u
+Xbf ibiasf ibf ib2 vdda_f 0 bias
+XF inpf innf outpf outnf vcmo p1 p2 ibf vdda_f 0 ota1
+CIp outpf vgn 16p
+CIn outnf vgp 16p
+CSp vgp sp 10p
+CSn vgn sn 10p
+CPp vgp 0 0.7p
+CPn vgn 0 0.7p
+CLfp outpf 0 1p
+CLfn outnf 0 1p
+* step source for slew: the Cs plates step by +-0.3 V at 20 ns (only in .tran)
+Vsp sp 0 dc 0 pwl(0 0 20n 0 20.5n 0.3)
+Vsn sn 0 dc 0 pwl(0 0 20n 0 20.5n -0.3)
+Bff fbxf 0 V = -{kfb}*(v(outpf)-v(outnf))
+Rff fbxf fbf 1G
+Cff fbf 0 1
+Bvgp vgpd 0 V = {vcmi} + 0.5*v(fbf)
+Bvgn vgnd 0 V = {vcmi} - 0.5*v(fbf)
+Lgp vgp vgpd 1Meg
+Lgn vgn vgnd 1Meg
+Binpf inpf 0 V = v(vgp) + 0.5*v(acin)
+Binnf innf 0 V = v(vgn) - 0.5*v(acin)
+Ecmf vchf 0 outpf 0 0.5
+Ecmfx vcsf vchf outnf 0 0.5
+Lsvf xf.vc vcsf 1Meg
+
+* 1e11 ohm from every node to ground (ngspice rshunt): without it the .op can fail at single
+* corners and fall back silently to a transient op with wrong values; 100 G ohm is idle at every
+* measured frequency and 1 % of the DC-only loop's 1 G ohm
+.options rshunt=1e11
+* starting guesses for the operating point (outputs at their targets, VC at VCMO)
+.nodeset v(outpa)=0.26 v(outna)=0.26 v(xa.vc)=0.26 v(outpl)=0.16 v(outnl)=0.36 v(xl.vc)=0.26
+.nodeset v(outph)=0.36 v(outnh)=0.16 v(xh.vc)=0.26 v(outpf)=0.26 v(outnf)=0.26 v(xf.vc)=0.26
+
+.control
+op
+let cm_out_v = 0.5*(v(outpa)+v(outna))
+let cm_err_mv = 1000*abs(cm_out_v - v(vcmo))
+let vctrl_v = v(xa.vc)
+* OTA1 power: its VDDA current (reference diode included) plus IB1's share (10 of 12.5 uA) of the IBIAS power
+let power_mw = 1000*v(vdda_a)*(-i(VddA) + 10u*10/12.5)
+echo "cm_out_v = $&cm_out_v"
+echo "cm_err_mv = $&cm_err_mv"
+echo "vctrl_v = $&vctrl_v"
+echo "power_mw = $&power_mw"
+ac dec 20 10 1G
+let fmhz = frequency/1e6
+let dba = db((v(outpa)-v(outna))/v(acin))
+let dbl = db((v(outpl)-v(outnl))/v(acin))
+let dbh = db((v(outph)-v(outnh))/v(acin))
+let t = -(v(vgp)-v(vgn))/(v(inpf)-v(innf))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+* phase margin folded into -180..180 deg (cph may be a turn off)
+let pmv = 180 + tph
+let pmv = pmv - 360*floor((pmv+180)/360)
+* the sweep starts at 10 Hz, far below the dominant pole: its first point is the DC gain
+let dc_gain_db = dba[0]
+let a0_lo_db = dbl[0]
+let a0_hi_db = dbh[0]
+echo "dc_gain_db = $&dc_gain_db"
+echo "a0_lo_db = $&a0_lo_db"
+echo "a0_hi_db = $&a0_hi_db"
+meas ac gbw_mhz find fmhz when dba=0
+meas ac pm_deg find pmv when tdb=0
+* for the slew run the 1 MH servo inductors are cut to 1 H (1 MH stalls the transient solver);
+* 1 H is 60 M ohm or more above 10 MHz, far above the node capacitances, so over 120 ns they
+* carry no signal; the run starts from the operating point above
+alter lsva = 1
+alter lsvl = 1
+alter lsvh = 1
+alter lsvf = 1
+alter lgp = 1
+alter lgn = 1
+tran 0.1n 120n
+let dvp = deriv(v(outpf))
+let dvn = deriv(v(outnf))
+let slew_vus = 1e-6*min(vecmax(dvp), -vecmin(dvn))
+echo "slew_vus = $&slew_vus"
+.endc
+.end
