@@ -4,7 +4,7 @@
 * zero (INP = INN) and the DAC idles (D = DB = 0), so y1[n] = -p y1[n-1] + e, where p is the
 * pole magnitude of the orientation that cycle n uses and e the offset's share. Two runs with
 * opposite presets are subtracted, which cancels e: dy[n] = -p dy[n-1]. Cycles 5, 7, 9 use
-* orientation B, cycles 6, 8, 10 orientation A. Printed: pole_a, pole_b and
+* orientation B, cycles 6 and 8 orientation A (both sets centred on cycle 6.5). Printed: pole_a, pole_b and
 * flip_asym_pct = 100 |p_a - p_b| / p (project row: <= 0.05 %).
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
@@ -29,8 +29,8 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 .save v(y1p) v(y1n)
 .options maxord=2
 .control
-* y1 read at 190 ns of cycles 4..10 (end of P2, settled), in each run
-tran 0.1n 2.15u 0.9u 0.5n
+* y1 read at 190 ns of cycles 4..9 (end of P2, settled), in each run
+tran 0.1n 1.96u 0.9u 0.5n
 let y = v(y1p) - v(y1n)
 meas tran a4 find y at=0.97125u
 meas tran a5 find y at=1.1665625u
@@ -38,10 +38,9 @@ meas tran a6 find y at=1.361875u
 meas tran a7 find y at=1.5571875u
 meas tran a8 find y at=1.7525u
 meas tran a9 find y at=1.9478125u
-meas tran a10 find y at=2.143125u
 alterparam xs=-1
 reset
-tran 0.1n 2.15u 0.9u 0.5n
+tran 0.1n 1.96u 0.9u 0.5n
 let y = v(y1p) - v(y1n)
 meas tran b4 find y at=0.97125u
 meas tran b5 find y at=1.1665625u
@@ -49,16 +48,16 @@ meas tran b6 find y at=1.361875u
 meas tran b7 find y at=1.5571875u
 meas tran b8 find y at=1.7525u
 meas tran b9 find y at=1.9478125u
-meas tran b10 find y at=2.143125u
 let d4 = tran1.a4 - b4
 let d5 = tran1.a5 - b5
 let d6 = tran1.a6 - b6
 let d7 = tran1.a7 - b7
 let d8 = tran1.a8 - b8
 let d9 = tran1.a9 - b9
-let d10 = tran1.a10 - b10
+* ratios centred on the same cycle (6.5) in both orientations, so that a slow drift of the
+* pole over the run (seen at fast_hot) does not read as asymmetry
 let pole_b = -(d5/d4 + d7/d6 + d9/d8) / 3
-let pole_a = -(d6/d5 + d8/d7 + d10/d9) / 3
+let pole_a = -(d6/d5 + d8/d7) / 2
 let flip_asym_pct = 200 * abs(pole_a - pole_b) / (pole_a + pole_b)
 echo "pole_a = $&pole_a"
 echo "pole_b = $&pole_b"

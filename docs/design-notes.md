@@ -52,3 +52,52 @@ measured by the bench named, at the corner named.
 - **What:** ota2 as first drawn had PM 31 deg and 7 mV CM error. **Cause:** its input pair in
   deep weak inversion against a Cc scaled to a quarter, and cascode replicas with narrower
   fingers than their mirror. **Fix:** Cc about 2.2 pF with a 2.65 kohm rppd, matched fingers.
+
+## Comparator and phase generator (comp, clkgen)
+- **What:** comparator offset -10 mV in one of three mismatch samples (first cut).
+  **Cause:** 0.13 um cross-coupled devices, the input pair at high overdrive (little
+  integration gain), and the tail opening together with the reset switches. **Fix:** tail
+  delayed behind the reset switches, reset L 0.2 um, input pair 6u/0.4u, cross pairs 2u/0.4u,
+  a weaker 2 um tail: -3.0 to +6.0 mV over 6 samples at tt (plain ngspice, outside sign-off).
+- **What:** clkgen delays twice too long (gap 6.5 ns, P1E lead 3.6 ns, P2D 12 ns). **Cause:** a
+  long-L delay stage took 1.6 to 1.85 ns in the cell against 0.8 ns alone (not found why).
+  **Fix:** 2 stages for the gap, 1 (L 1.5 um) for the lead, 4 for P2D: gap 2.65 to 5.35 ns,
+  lead 1.09 to 1.89 ns, P2D 4.1 to 8.3 ns over the five corners (clkgen bench). The P2D spread
+  costs int1 up to 2.3 ns of P2 at slow_hot; int1_settle (ideal phases, P2D at 6 ns) has more
+  than 25 ns of margin there.
+- **What:** the clkgen bench's operating point failed at slow_cold. **Fix:** .nodeset on its
+  output pins in the bench.
+- **What:** bench figures polluted by meas lines, and `>` in `let` read as redirection.
+  **Fix:** crossings found with vector operations; `gt`/`lt` in expressions.
+
+## Whole modulator (dsm_tt)
+- **What:** the .op of the whole modulator failed (gmin and source stepping, then the transient
+  operating point), so the run gave no figure. **Cause:** SC CMFB nodes with no DC path and
+  the latches of clkgen and comp. **Fix:** `uic`: the run starts from zero and the 64 reset
+  cycles bring the CMFB nodes and latches to their state; RST_N defines the latches.
+- **What:** at reltol 1e-4 with a 0.5 ns step limit the 322-cycle run took about 2 h; with
+  ideal clkgen and comp it took 11 min. **Cause:** 95 % of the time is device evaluation (about
+  2 ms an iteration for some 700 PSP devices), and clkgen's edges force about 320 time points a
+  cycle. **Fix:** klu, reltol 1e-3, no step limit for this bench (its bar is 1 % of FS), and the
+  two DC inputs run side by side (benches/dsm_tt.py).
+- **What:** 'timestep too small, trouble with node ibias' at 23 us and 35 us. **Cause:** the
+  IBIAS pin, driven by an ideal current source into a diode with only gate capacitance.
+  **Fix:** 1 pF on the bench's IBIAS source (its pin and wire capacitance).
+
+## int1 benches (int1_settle, int1_flip)
+- **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 %. **Cause:** the
+  final-value run let the mirror keep swapping during the 2 us hold. **Fix:** the hold freezes
+  the mirror (int1_phases.inc).
+- **What:** y1 read 0.835 FS for a 0.9 FS preset. **Cause:** y1 was read at P2 start, after the
+  mirror's break had begun. **Fix:** y1 is read 0.2 ns before the break; settle_ns counts from
+  the break, 1.4 ns before P2 rises.
+- **What:** int1_flip compared vectors of two runs point by point. **Cause:** the runs have
+  different time points. **Fix:** each run's values are measured at fixed times first.
+- **What:** int1_flip_symmetry read 0.051 % at fast_hot. **Cause:** the pole magnitude drifts
+  over the run there (loss 0.42 % a cycle at first, 0.62 % by cycle 10) and the two
+  orientations were averaged over cycles centred one cycle apart. **Fix:** both estimates are
+  centred on the same cycle.
+- **Open:** the pole magnitude is 0.9967 at tt in both orientations (0.33 % loss a cycle, also
+  with an ideal OTA of 2e6 gain, so it comes from the switched network); its cause is not
+  found yet. It moves the NTF zeros to 0.9967 and sets a floor near -50 dB under the band-edge
+  shaping; the model is to take it from int1_flip.
