@@ -9,13 +9,15 @@
 * every PMOS whose source is VDDA, by block (bias has none: its share is the IBIAS pin's
 * power); a renamed device makes the run fail.
 * Start: uic (no .op; the reset cycles bring the SC CMFB nodes and latches to their state; a
-* plain .op of the whole modulator fails). Accuracy: klu, reltol 1e-3 for this long run; the
-* row's bar is 1 % of FS.
+* plain .op of the whole modulator fails). Accuracy: reltol 1e-3 for this long run; the
+* row's bar is 1 % of FS. Run note: with CLK edges at whole multiples of T and no step limit,
+* ngspice stopped at random cycles with 'timestep too small' at a CLK edge (docs/design-notes.md);
+* the 0.1 ns CLK delay and the 1 ns step limit each ran past those cycles, both are kept.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/dsm.spice
 .param tclk=195.3125n xfs=0.5
-.options klu reltol=1e-3
+.options reltol=1e-3
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vcmi vcmi 0 0.20
@@ -27,7 +29,8 @@ Vinn inn 0 {0.25 - 0.05*xfs/0.5}
 Ibias vdda ibias 10u
 * the bench source's pin and wire capacitance (an ideal source alone stalls the time step)
 Cibias ibias 0 1p
-Vclk clk 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+* CLK edges 0.1 ns after each whole cycle (see the run note below)
+Vclk clk 0 PULSE(0 {vddd} 0.1n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Vrst rst_n 0 PWL(0 0 {64*tclk - 0.25*tclk} 0 {64*tclk - 0.25*tclk + 0.2n} {vddd})
 Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out chop dsm
 .save v(out) v(chop) i(vdda) v(vdda) v(ibias) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
@@ -41,7 +44,7 @@ Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out 
 .save @n.xdut.xcomp.xmp8.nsg13_lv_pmos[ids] @n.xdut.xcomp.xmp9.nsg13_lv_pmos[ids]
 .control
 * samples at 0.75 T + k T (mid-P2)
-tran 195.3125n 63.1u 0.146484375u uic
+tran 195.3125n 63.1u 0.146484375u 1n uic
 meas tran ivdda avg i(vdda) from=12.5u to=62.9u
 meas tran vib avg v(ibias) from=12.5u to=62.9u
 meas tran vdd1 avg v(vdda) from=12.5u to=62.9u

@@ -81,54 +81,54 @@ C {lab_pin.sym} 580 300 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 270 0 0 {name=l43 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 620 300 0 0 {name=l44 sig_type=std_logic lab=D1B}
 T {M2B: W=64u L=1u ng=8. as M2A} 560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M5A l=0.5u w=16u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M5A l=0.5u w=32u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l45 sig_type=std_logic lab=V1A}
 C {lab_pin.sym} 880 300 0 1 {name=l46 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 920 330 0 0 {name=l47 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 920 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {M5A: W=16u L=0.5u ng=6. NMOS cascode, low density: lifts stage-1 gain past the poor NMOS gm/gds with the least Vgs} 860 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M5B l=0.5u w=16u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5A: W=32u L=0.5u ng=6. NMOS cascode, low density: lifts stage-1 gain past the poor NMOS gm/gds with the least Vgs. Twice the old width: lower Vgs puts X about 35 mV higher (0.17 V at fast_hot), near the long sinks' saturation edge} 860 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M5B l=0.5u w=32u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l49 sig_type=std_logic lab=V1B}
 C {lab_pin.sym} 1180 300 0 1 {name=l50 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1220 330 0 0 {name=l51 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1220 300 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {M5B: W=16u L=0.5u ng=6. as M5A} 1160 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M3A l=1u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5B: W=32u L=0.5u ng=6. as M5A} 1160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M3A l=6u w=22.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l53 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1480 300 0 1 {name=l54 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1520 330 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {M3A: W=7.5u L=1u ng=3. fixed load 3x ref, unit fingers like MNB} 1460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M3B l=1u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3A: W=22.5u L=6u ng=3. fixed load 3x MNB, unit fingers like MNB. L=6u: 18x the area of 7.5u/1u cuts its Vth mismatch, referred to the input by gm3/gm1, about 4x; W/L halved to 3.75 keeps its Vgs (VBN, 0.23 V at fast_hot) near V1 (0.24 V) so the M5R replica keeps its Vds} 1460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M3B l=6u w=22.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l57 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1780 300 0 1 {name=l58 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1820 330 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 300 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {M3B: W=7.5u L=1u ng=3. as M3A} 1760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M4A l=1u w=8.75u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3B: W=22.5u L=6u ng=3. as M3A} 1760 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M4A l=4u w=17.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l61 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 2080 300 0 1 {name=l62 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 2120 330 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {M4A: W=8.75u L=1u ng=4. CMFB-controlled load, 4x MND (3.5 units): CM loop transconductance} 2060 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4B l=1u w=8.75u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4A: W=17.5u L=4u ng=4. CMFB-controlled load, 4x MND (3.5 units): CM loop transconductance. 8x the area of 8.75u/1u cuts its Vth mismatch (referred by gm4/gm1) 2.8x; L=4u, not 6u: its gate capacitance on VCMG sets a CM-loop pole (CM loop 3.1 MHz, 74 deg at fast_hot; 2.4 MHz, 67 deg at 6u)} 2060 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4B l=4u w=17.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=XB}
 C {lab_pin.sym} -20 600 0 1 {name=l66 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 20 630 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {M4B: W=8.75u L=1u ng=4. as M4A} -40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNB l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4B: W=17.5u L=4u ng=4. as M4A} -40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNB l=6u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l69 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 280 600 0 1 {name=l70 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 630 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {MNB: W=2.5u L=1u ng=1. fixed-load reference (1 unit), gate at the cascode top: its Vds equals M3's} 260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5R l=0.5u w=2.4615u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNB: W=7.5u L=6u ng=1. fixed-load reference (1 unit, M3's finger), gate at the cascode top: its Vds follows M3's (within 5 mV at fast_hot)} 260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5R l=0.5u w=4.923u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l73 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 580 600 0 1 {name=l74 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 620 630 0 0 {name=l75 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 620 600 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {M5R: W=2.4615u L=0.5u ng=1. cascode of the MNB replica, M5's density} 560 640 0 0 0.2 0.2 {}
+T {M5R: W=4.923u L=0.5u ng=1. cascode of the MNB replica, M5's density} 560 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNC l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l77 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 880 600 0 1 {name=l78 sig_type=std_logic lab=VBC}
@@ -175,24 +175,24 @@ C {lab_pin.sym} 880 900 0 1 {name=l102 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 920 870 0 0 {name=l103 sig_type=std_logic lab=VSC}
 C {lab_pin.sym} 920 900 0 0 {name=l104 sig_type=std_logic lab=VSC}
 T {MC2: W=5u L=0.5u ng=2. CMFB pair, reference gate VCMO} 860 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MND l=1u w=2.1875u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MND l=4u w=4.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l105 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1180 900 0 1 {name=l106 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 1220 930 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {MND: W=2.1875u L=1u ng=1. CMFB reference mirrored 1:4 to M4A/B; gate at the cascode top so its Vds equals M4's} 1160 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M5D l=0.5u w=2.1538u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MND: W=4.375u L=4u ng=1. CMFB reference mirrored 1:4 to M4A/B (M4's finger); gate at the cascode top so its Vds equals M4's} 1160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M5D l=0.5u w=4.3077u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l109 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 1480 900 0 1 {name=l110 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1520 930 0 0 {name=l111 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1520 900 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {M5D: W=2.1538u L=0.5u ng=1. cascode of the CMFB reference, M5's density} 1460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MND2 l=1u w=2.1875u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5D: W=4.3077u L=0.5u ng=1. cascode of the CMFB reference, M5's density} 1460 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MND2 l=4u w=4.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l113 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 1780 900 0 1 {name=l114 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 1820 930 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {MND2: W=2.1875u L=1u ng=1. dummy diode: keeps the pair symmetric} 1760 940 0 0 0.2 0.2 {}
+T {MND2: W=4.375u L=4u ng=1. dummy diode as MND: keeps the pair symmetric} 1760 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CAA w=5.75u l=5.75u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 870 0 0 {name=l117 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 930 0 0 {name=l118 sig_type=std_logic lab=OUTP}

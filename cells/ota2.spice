@@ -12,14 +12,14 @@ XM1A D1A INP VS VS sg13_lv_pmos w=128u l=1u ng=16 m=1
 XM1B D1B INN VS VS sg13_lv_pmos w=128u l=1u ng=16 m=1
 XM2A V1A VSS D1A D1A sg13_lv_pmos w=64u l=1u ng=8 m=1
 XM2B V1B VSS D1B D1B sg13_lv_pmos w=64u l=1u ng=8 m=1
-XM5A V1A VBC XA VSS sg13_lv_nmos w=16u l=0.5u ng=6 m=1
-XM5B V1B VBC XB VSS sg13_lv_nmos w=16u l=0.5u ng=6 m=1
-XM3A XA VBN VSS VSS sg13_lv_nmos w=7.5u l=1u ng=3 m=1
-XM3B XB VBN VSS VSS sg13_lv_nmos w=7.5u l=1u ng=3 m=1
-XM4A XA VCMG VSS VSS sg13_lv_nmos w=8.75u l=1u ng=4 m=1
-XM4B XB VCMG VSS VSS sg13_lv_nmos w=8.75u l=1u ng=4 m=1
-XMNB XR VBN VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=1
-XM5R VBN VBC XR VSS sg13_lv_nmos w=2.4615u l=0.5u ng=1 m=1
+XM5A V1A VBC XA VSS sg13_lv_nmos w=32u l=0.5u ng=6 m=1
+XM5B V1B VBC XB VSS sg13_lv_nmos w=32u l=0.5u ng=6 m=1
+XM3A XA VBN VSS VSS sg13_lv_nmos w=22.5u l=6u ng=3 m=1
+XM3B XB VBN VSS VSS sg13_lv_nmos w=22.5u l=6u ng=3 m=1
+XM4A XA VCMG VSS VSS sg13_lv_nmos w=17.5u l=4u ng=4 m=1
+XM4B XB VCMG VSS VSS sg13_lv_nmos w=17.5u l=4u ng=4 m=1
+XMNB XR VBN VSS VSS sg13_lv_nmos w=7.5u l=6u ng=1 m=1
+XM5R VBN VBC XR VSS sg13_lv_nmos w=4.923u l=0.5u ng=1 m=1
 XMNC VBC VBC VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 m=1
 XM6A OUTP V1A VSS VSS sg13_lv_nmos w=28u l=1u ng=4 m=1
 XM6B OUTN V1B VSS VSS sg13_lv_nmos w=28u l=1u ng=4 m=1
@@ -29,9 +29,9 @@ XCCA ZA OUTP cap_cmim w=38u l=38u m=1
 XCCB ZB OUTN cap_cmim w=38u l=38u m=1
 XMC1 VCMG VC VSC VSC sg13_lv_pmos w=5u l=0.5u ng=2 m=1
 XMC2 DC2 VCMO VSC VSC sg13_lv_pmos w=5u l=0.5u ng=2 m=1
-XMND XD VCMG VSS VSS sg13_lv_nmos w=2.1875u l=1u ng=1 m=1
-XM5D VCMG VBC XD VSS sg13_lv_nmos w=2.1538u l=0.5u ng=1 m=1
-XMND2 DC2 DC2 VSS VSS sg13_lv_nmos w=2.1875u l=1u ng=1 m=1
+XMND XD VCMG VSS VSS sg13_lv_nmos w=4.375u l=4u ng=1 m=1
+XM5D VCMG VBC XD VSS sg13_lv_nmos w=4.3077u l=0.5u ng=1 m=1
+XMND2 DC2 DC2 VSS VSS sg13_lv_nmos w=4.375u l=4u ng=1 m=1
 XCAA VC OUTP cap_cmim w=5.75u l=5.75u m=1
 XCAB VC OUTN cap_cmim w=5.75u l=5.75u m=1
 XCBA TA BA cap_cmim w=4.05u l=4.05u m=1

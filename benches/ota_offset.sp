@@ -1,0 +1,69 @@
+* ota_offset: OTA1 and OTA2 input-referred offset (design review DR-3), one .op, signed, in mV
+*
+* One bias cell (IBIAS 10 uA pushed in by an ideal source) feeds ota1 from IB1 (10 uA) and ota2
+* from IB2 (2.5 uA), as in the modulator. Each OTA: input CM 0.20 V (VCMI), output CM 0.26 V
+* (VCMO, held by its own SC CMFB through the servo below). With mismatch (the sign-off supplies
+* the _mismatch model sections and a seed per sample) the pair, its loads and the CMFB halves
+* each draw their own offset.
+*
+* Offset = differential input (INP - INN) at which the differential output is zero, signed.
+* A DC-only differential loop of gain kfb feeds -kfb (OUTP - OUTN) back to the differential input
+* through a 1 G ohm / 1 F low-pass: in .op the capacitor is open and the loop closes. With
+* kfb = 100 and A0 >= 60 dB the differential output left is |Vos|/100, and the input error that
+* it leaves, |Vos|/(100 A0), is below 0.01 % of the offset.
+* (Cross-check run once on the worst OTA2 sample, seed 3 at tt: kfb = 1 gave the same offsets
+* within 0.03 %.)
+*
+* Bench-only DC paths (design review DR-5):
+* - DC servo on each OTA's SC CMFB node VC (no DC path through its capacitors): VC is tied
+*   through a 1 MH inductor (a short in .op) to the output CM, the value the refresh capacitors
+*   (discharged to VCMO in P1, put across output and VC in P2) converge to. The CMFB pair then
+*   sets the output CM where VC meets VCMO.
+* - P2 held high and P1 low: the refresh capacitors sit across output and VC as in the
+*   charge-transfer phase.
+* Deterministic: no noise sources, so a seed gives one answer.
+
+.param vcmi=0.2 vcmo=0.26 kfb=100
+Vdd vdda 0 {vdd}
+Vcmo vcmo 0 {vcmo}
+Vp1 p1 0 0
+Vp2 p2 0 {vddd}
+Iibias vdda ibias 10u
+XB ibias ib1 ib2 vdda 0 bias
+
+* OTA1 (IB1 = 10 uA)
+X1 inp1 inn1 outp1 outn1 vcmo p1 p2 ib1 vdda 0 ota1
+Bfb1 fbx1 0 V = -{kfb}*(v(outp1)-v(outn1))
+Rfb1 fbx1 fb1 1G
+Cfb1 fb1 0 1
+Binp1 inp1 0 V = {vcmi} + 0.5*v(fb1)
+Binn1 inn1 0 V = {vcmi} - 0.5*v(fb1)
+Ecm1 vch1 0 outp1 0 0.5
+Ecm1x vcs1 vch1 outn1 0 0.5
+Lsv1 x1.vc vcs1 1Meg
+
+* OTA2 (IB2 = 2.5 uA)
+X2 inp2 inn2 outp2 outn2 vcmo p1 p2 ib2 vdda 0 ota2
+Bfb2 fbx2 0 V = -{kfb}*(v(outp2)-v(outn2))
+Rfb2 fbx2 fb2 1G
+Cfb2 fb2 0 1
+Binp2 inp2 0 V = {vcmi} + 0.5*v(fb2)
+Binn2 inn2 0 V = {vcmi} - 0.5*v(fb2)
+Ecm2 vch2 0 outp2 0 0.5
+Ecm2x vcs2 vch2 outn2 0 0.5
+Lsv2 x2.vc vcs2 1Meg
+
+* 1e11 ohm from every node to ground (ngspice rshunt), as in the ota1_ac bench: without it the
+* .op can fail and fall back silently to a transient op; 1 % of the loop's 1 G ohm, idle in .op
+.options rshunt=1e11
+* starting guesses for the operating point (outputs at VCMO, VC at VCMO)
+.nodeset v(outp1)=0.26 v(outn1)=0.26 v(x1.vc)=0.26 v(outp2)=0.26 v(outn2)=0.26 v(x2.vc)=0.26
+
+.control
+op
+let ota1_offset_mv = 1000*(v(inp1)-v(inn1))
+let ota2_offset_mv = 1000*(v(inp2)-v(inn2))
+echo "ota1_offset_mv = $&ota1_offset_mv"
+echo "ota2_offset_mv = $&ota2_offset_mv"
+.endc
+.end

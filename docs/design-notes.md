@@ -53,6 +53,22 @@ measured by the bench named, at the corner named.
   deep weak inversion against a Cc scaled to a quarter, and cascode replicas with narrower
   fingers than their mirror. **Fix:** Cc about 2.2 pF with a 2.65 kohm rppd, matched fingers.
 
+- **What:** OTA2's input offset 2.84 mV 3-sigma over 30 samples at tt (DR-3 budget 1.5 mV;
+  OTA1 2.59 mV against 4 mV). **Cause:** the first-stage NMOS sinks, not the input pair:
+  1-sigma shares M3 (bias sinks, 7.5u/1u) 0.71 mV, M4 (CMFB sinks) 0.75 mV, input pair 0.28 mV
+  (1 mV in series with one gate at a time, scratch runs). **Fix:** M3 22.5u/6u (W/L halved so
+  their gate stays near the stage-1 output node and the replica cascode keeps its Vds), M4
+  17.5u/4u (not 6u: their gate capacitance sets a pole of the CM loop), references scaled
+  alike, cascodes M5 32u/0.5u (lifts the sinks' drain by 36 mV out of triode): 1.08 mV 3-sigma.
+  The first try (sinks 30u/4u and 35u/4u, cascodes at L 1u) met the offset but gave 7.3 mV CM
+  error at fast_hot: the long-L NMOS's lower Vth dropped the bias node by 57 mV and starved the
+  replica cascode. The CM loop is about 30 % slower than before (3.1 MHz, 74 deg at fast_hot,
+  scratch runs; no bench in the tree measures it).
+- **What (open):** the output CM under mismatch: 30 samples outside sign-off put OTA1's output
+  CM up to +10 mV and OTA2's up to +24 mV off VCMO (before OTA2's offset fix), against the
+  5 mV nominal rows. **Cause:** the CMFB senses the output CM through a differential pair whose
+  mismatch and mirrors shift it. **Not fixed yet** (listed in signoff/pending).
+
 ## Comparator and phase generator (comp, clkgen)
 - **What:** comparator offset -10 mV in one of three mismatch samples (first cut).
   **Cause:** 0.13 um cross-coupled devices, the input pair at high overdrive (little
@@ -78,11 +94,17 @@ measured by the bench named, at the corner named.
 - **What:** at reltol 1e-4 with a 0.5 ns step limit the 322-cycle run took about 2 h; with
   ideal clkgen and comp it took 11 min. **Cause:** 95 % of the time is device evaluation (about
   2 ms an iteration for some 700 PSP devices), and clkgen's edges force about 320 time points a
-  cycle. **Fix:** klu, reltol 1e-3, no step limit for this bench (its bar is 1 % of FS), and the
-  two DC inputs run side by side (benches/dsm_tt.py).
-- **What:** 'timestep too small, trouble with node ibias' at 23 us and 35 us. **Cause:** the
-  IBIAS pin, driven by an ideal current source into a diode with only gate capacitance.
-  **Fix:** 1 pF on the bench's IBIAS source (its pin and wire capacitance).
+  cycle. **Fix:** reltol 1e-3 and no step limit for this bench (its bar is 1 % of FS), and the
+  two DC inputs run side by side (benches/dsm_tt.py). Looser settings were tried on a short
+  run and refused: reltol 3e-3 took the y1 peak from 0.87 to 3.4 FS, trtol 20 to 1.7 FS.
+- **What:** 'timestep too small, trouble with node ibias' at 23 us and 35 us, and with 1 pF on
+  the bench's IBIAS pin at 4.1 us, 5.08 us and 17.6 us, always exactly at a CLK edge (a whole
+  number of cycles), with the KLU and the default solver alike, and with minbreak=1e-12.
+  **Cause:** not pinned down; the step collapses to about 2e-19 s at the CLK source's
+  breakpoint, which points at two breakpoints a rounding error apart rather than at the
+  circuit. **Fix:** CLK edges 0.1 ns after each whole cycle and a 1 ns step limit: each alone
+  ran the failing deck past 8 us (the limit costs about 17 % more time); both are kept. The
+  default solver is used, and 1 pF stays on the bench's IBIAS source as its pin capacitance.
 
 ## int1 benches (int1_settle, int1_flip)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 %. **Cause:** the
@@ -98,6 +120,12 @@ measured by the bench named, at the corner named.
   orientations were averaged over cycles centred one cycle apart. **Fix:** both estimates are
   centred on the same cycle.
 - **Open:** the pole magnitude is 0.9967 at tt in both orientations (0.33 % loss a cycle, also
-  with an ideal OTA of 2e6 gain, so it comes from the switched network); its cause is not
-  found yet. It moves the NTF zeros to 0.9967 and sets a floor near -50 dB under the band-edge
-  shaping; the model is to take it from int1_flip.
+  with an ideal OTA of 2e6 gain). **Cause, found by substitution:** with ideal switches in
+  place of mirror1's MOS switches the pole is 0.99984, and with the bench's break cut from
+  0.8 ns to 0.1 ns it is 0.99917: the loss grows with the time both plates of each Ci float
+  while the OTA runs open loop, through the 80 um output-side switches (the mechanism inside
+  the break is not pinned down yet). clkgen's real break is 0.48 ns at tt. **Not fixed yet:**
+  a shorter break, smaller output-side switches (against their 50 ohm budget) or a break
+  sequence that keeps one plate on a driven node are the candidates. It moves the NTF
+  zeros to 0.9967 (a floor near -50 dB, under the band-edge shaping of -32 dB) and leaves the DC
+  transfer alone (set by Cs1 and Cref1); the model is to take the pole from int1_flip.

@@ -1,0 +1,22 @@
+# CI times (DR-13)
+
+Per-bench wall time of one run at tt, measured with `signoff sim signoff/dsm.toml BENCH
+--corner tt --samples 0` on the 8-core machine of this session, four benches at a time beside
+one dsm_tt run (so each figure is under load). The sign-off runs each bench at every corner
+its rows name, and ota1_psrr for 30 samples.
+
+| bench | one run at tt | runs in a sign-off |
+|---|---|---|
+| switch_window | 4.9 s | 5 corners |
+| ota1_ac | 8.4 s | 5 corners |
+| ota1_psrr | 1.1 s | 30 samples at tt |
+| ota2_ac | 4.8 s | 5 corners |
+| comp | 190 s | 5 corners |
+| clkgen | 128 s | 5 corners |
+| int1_settle | 61 s | 5 corners |
+| int1_flip | 48 s (before it was cut to cycle 9) | 5 corners |
+| dac_trim | 63 s | 5 corners |
+| dsm_tt | DSMTT_TIME (two ngspice runs side by side) | tt |
+
+Whole `.ci/run` on this machine: CI_TIME. The architecture's budget is 90 minutes on 2 cores;
+a 2-core run was not tried.
