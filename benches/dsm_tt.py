@@ -24,7 +24,7 @@ from model.dsp import demodulate, sinc2_last, worst_dc_error_pct_fs  # noqa: E40
 T = 195.3125e-9
 RESET_CYCLES = 64
 INPUTS = {"pos": 0.5, "neg": -0.5}
-PER_RUN = ["analog_power_mw", "p_ota1_mw", "p_ota2_mw", "p_comp_mw", "p_bias_mw",
+PER_RUN = ["analog_power_mw", "p_ota1_mw", "p_ota2_mw", "p_comp_mw", "p_bias_mw", "ibias_ua",
            "y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs", "y2_peak_fs"]
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)

@@ -5,13 +5,13 @@
 * and -0.5 FS side by side (one ngspice thread each), demodulates by CHOP and takes the single
 * full 255-tap sinc2 output after reset (DR-6). Trim code 16 (nominal).
 * Analog power (DR-14): -mean(i(VDDA)) * VDDA over the 258 cycles after reset, plus the IBIAS
-* pin's power (10 uA times its voltage), positive. Power by block (DR-10): drain currents of
+* pin's power (its current times its voltage), positive. Power by block (DR-10): drain currents of
 * every PMOS whose source is VDDA, by block (bias has none: its share is the IBIAS pin's
 * power); a renamed device makes the run fail.
 * Start: uic (no .op; the reset cycles bring the SC CMFB nodes and latches to their state; a
 * plain .op of the whole modulator fails). Accuracy: reltol 1e-3 for this long run; the
 * row's bar is 1 % of FS. Run note: with CLK edges at whole multiples of T and no step limit,
-* ngspice stopped at random cycles with 'timestep too small' at a CLK edge (docs/design-notes.md);
+* ngspice stopped at random cycles with timestep too small at a CLK edge (docs/design-notes.md);
 * the 0.1 ns CLK delay and the 1 ns step limit each ran past those cycles, both are kept.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
@@ -26,14 +26,17 @@ Vrp vrefp 0 0.95
 Vrn vrefn 0 0.15
 Vinp inp 0 {0.25 + 0.05*xfs/0.5}
 Vinn inn 0 {0.25 - 0.05*xfs/0.5}
-Ibias vdda ibias 10u
-* the bench source's pin and wire capacitance (an ideal source alone stalls the time step)
+* IBIAS: 10 uA into the pin from a source with 100 kohm output resistance (1.5356 V through
+* 100 kohm; the pin sits at 0.5356 V at tt) and 1 pF of pin and wire capacitance. With an ideal
+* current source the run stopped at random CLK edges, 'timestep too small' at node ibias.
+Vib vib 0 1.5356
+Rib vib ibias 100k
 Cibias ibias 0 1p
 * CLK edges 0.1 ns after each whole cycle (see the run note below)
 Vclk clk 0 PULSE(0 {vddd} 0.1n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Vrst rst_n 0 PWL(0 0 {64*tclk - 0.25*tclk} 0 {64*tclk - 0.25*tclk + 0.2n} {vddd})
 Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out chop dsm
-.save v(out) v(chop) i(vdda) v(vdda) v(ibias) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(out) v(chop) i(vdda) v(vdda) v(ibias) v(vib) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .save @n.xdut.xint1.xota.xm0.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmt.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xm7a.nsg13_lv_pmos[ids]
 .save @n.xdut.xint1.xota.xm7b.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmct.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmb1.nsg13_lv_pmos[ids]
 .save @n.xdut.xint1.xota.xmb2.nsg13_lv_pmos[ids]
@@ -46,7 +49,10 @@ Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out 
 * samples at 0.75 T + k T (mid-P2)
 tran 195.3125n 63.1u 0.146484375u 1n uic
 meas tran ivdda avg i(vdda) from=12.5u to=62.9u
-meas tran vib avg v(ibias) from=12.5u to=62.9u
+let pibias = v(ibias) * (v(vib) - v(ibias)) / 1e5
+let iibias = (v(vib) - v(ibias)) / 1e5
+meas tran pib avg pibias from=12.5u to=62.9u
+meas tran iib avg iibias from=12.5u to=62.9u
 meas tran vdd1 avg v(vdda) from=12.5u to=62.9u
 let iota1 = abs(@n.xdut.xint1.xota.xm0.nsg13_lv_pmos[ids]) + abs(@n.xdut.xint1.xota.xmt.nsg13_lv_pmos[ids]) + abs(@n.xdut.xint1.xota.xm7a.nsg13_lv_pmos[ids])
 let iota1 = iota1 + abs(@n.xdut.xint1.xota.xm7b.nsg13_lv_pmos[ids]) + abs(@n.xdut.xint1.xota.xmct.nsg13_lv_pmos[ids]) + abs(@n.xdut.xint1.xota.xmb1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xint1.xota.xmb2.nsg13_lv_pmos[ids])
@@ -56,16 +62,18 @@ let icomp = abs(@n.xdut.xcomp.xmp5.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcomp.xmp6.
 meas tran io1 avg iota1 from=12.5u to=62.9u
 meas tran io2 avg iota2 from=12.5u to=62.9u
 meas tran ic avg icomp from=12.5u to=62.9u
-let analog_power_mw = (-ivdda * vdd1 + 10u * vib) * 1e3
+let analog_power_mw = (-ivdda * vdd1 + pib) * 1e3
 let p_ota1_mw = io1 * vdd1 * 1e3
 let p_ota2_mw = io2 * vdd1 * 1e3
 let p_comp_mw = ic * vdd1 * 1e3
-let p_bias_mw = 10u * vib * 1e3
+let p_bias_mw = pib * 1e3
+let ibias_ua = iib * 1e6
 echo "analog_power_mw = $&analog_power_mw"
 echo "p_ota1_mw = $&p_ota1_mw"
 echo "p_ota2_mw = $&p_ota2_mw"
 echo "p_comp_mw = $&p_comp_mw"
 echo "p_bias_mw = $&p_bias_mw"
+echo "ibias_ua = $&ibias_ua"
 * DR-6: output CMs at the window start (first cycle after reset, mid-P2), and the y peaks
 let y1cm = (v(xdut.y1p) + v(xdut.y1n)) / 2
 let y2cm = (v(xdut.y2p) + v(xdut.y2n)) / 2

@@ -86,7 +86,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 1780 0 0 1 {name=l26 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {top plate to VG in P2: 0.20 V, 43 ohm at slow_cold; P2 path (Rt + Rb/2) Cs1 <= 1 ns (DR-11)} 1760 40 0 0 0.2 0.2 {}
+T {top plate to VG in P2: 0.20 V, about 43 ohm at slow_cold; P2 path (Rt + Rb/2) Cs1 <= 1 ns (DR-11)} 1760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MTN2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 2080 0 0 1 {name=l30 sig_type=std_logic lab=P2}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=SBP}
 C {lab_pin.sym} -20 300 0 1 {name=l34 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 20 330 0 0 {name=l35 sig_type=std_logic lab=SBN}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {Cs1 bottom plates shorted in P2 (no CM charge moved): 0.30 V, 70 ohm at slow_cold} -40 340 0 0 0.2 0.2 {}
+T {Cs1 bottom plates shorted in P2 (no CM charge moved): 0.30 V, about 70 ohm at slow_cold} -40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNAX l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l37 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 280 300 0 1 {name=l38 sig_type=std_logic lab=P2D}

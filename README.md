@@ -44,7 +44,43 @@ input CM 0.25 V, IBIAS 10 uA into the chip, RST_N low for at least 64 cycles wit
 
 ## Results
 
-RESULTS_TABLE
+Figures as measured by the benches in one run of `.ci/run` (`make test`: the whole
+`signoff run signoff/dsm.toml`) in a fresh clone on 2026-12-20, run RUN_ID, all on the
+schematic netlists (no layout is drawn yet, so nothing is extracted). "Worst" is the worst of
+the five corners (tt; slow_cold ss 1.14 V -20 C; slow_hot ss 1.14 V 85 C; fast_hot ff 1.26 V
+85 C; fast_cold ff 1.26 V -20 C) unless the row names fewer. The full table of that run is
+`build/signoff/dsm/spec/table.md` (not committed; `make test` writes it).
+
+| row (locked unless marked) | limit | figure | where | status |
+|---|---|---|---|---|
+| dc_conversion: sinc2 mean against chopped DC, larger abs. error of +-0.5 FS | <= 1 % FS | DC_ERR % (+0.5 FS reads DC_POS, -0.5 FS reads DC_NEG) | tt | DC_STATUS |
+| analog_power: -mean(i(VDDA)) VDDA + IBIAS power | <= 1.5 mW | PWR mW (OTA1 P_OTA1, OTA2 P_OTA2, comp P_COMP, bias P_BIAS) | tt | PWR_STATUS |
+| ota1_dc_gain | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | met, schematic |
+| int1_settling (0.05 % of a 1.7 FS step, int2 and adder as loads) | <= 85 ns | 57.7 ns (45.6 at tt) | slow_hot | met, schematic |
+| ota1_psrr at 2.56 MHz, worst of 30 samples | >= 30 dB | PSRR_WORST dB | tt | met, schematic |
+| sndr_peak, sndr_peak_80 (stretch), ripple_spur (stretch) | >= 76 dB | - | - | not built (model) |
+| gain_error_trimmed, gain_error_untrimmed (stretch) | +-0.25 % | - | - | not built (tester) |
+| model_agreement | <= 0.5 % FS | - | - | not built (agree) |
+| switch_budget (project): worst switch against its R_on or R C budget | <= 1 | 0.72 | slow_hot | met |
+| ota1_output_cm (project) | <= 5 mV | 2.98 mV | fast_hot | met |
+| ota2_output_cm (project) | <= 5 mV | 2.63 mV | fast_hot | met |
+| ota1_offset, ota2_offset (project): 3 sigma, 30 samples | <= 4, 1.5 mV | OFF1 mV, OFF2 mV | tt | met |
+| int1_flip_symmetry (project) | <= 0.05 % | 0.0047 % | fast_hot | met |
+| comp_delay (project), at 1 mV | <= 5 ns | 2.83 ns | slow_cold | met |
+| comp_hysteresis (project) | <= 1 mV | 0.0073 mV (the bench's resolution) | all | met |
+| trim_range_low / _high (project): codes 0 and 31 against 16 | <= -3.1 % / >= 2.9 % | -3.19 % / +2.99 % | slow_cold | met |
+| dac_sign (project): DAC truth table | 1 | 1 | all | met |
+| clock_nonoverlap (project) | >= 2 ns | 2.65 ns | fast_cold | met |
+| clock_chop, clock_mirror, clock_latch (project) | 1 | 1 | all | met |
+
+Block figures from the same run (tt; worst corner in brackets): OTA1 A0 70.3 dB (61.3,
+fast_hot), A0 at the swing ends 69.4 dB (59.2 at fast_hot: the 60 dB target is missed, see
+`signoff/pending`), unity-gain 37.9 MHz (29.3, slow_hot), loop phase margin at beta 0.6
+69.4 deg (62.2, fast_hot), 0.684 mW; OTA2 A0 75.1 dB (63.8, fast_hot), 0.179 mW; comparator
+decision 2.1 ns at 1 mV (3.0, slow_hot); non-overlap 3.7 ns (2.65, fast_cold), P2D 5.7 ns after
+P2 (4.1 to 8.3 over the corners). Switch windows (unit switch, R_on 3x its rail value): NMOS up
+to 0.305 V at slow_cold (0.394 tt, 0.509 fast_hot), PMOS from 0.792 V at slow_cold (0.759 tt,
+0.733 fast_hot); see `docs/design-notes.md` for why FS stays 0.2 V.
 
 ## Set-up
 

@@ -97,14 +97,16 @@ measured by the bench named, at the corner named.
   cycle. **Fix:** reltol 1e-3 and no step limit for this bench (its bar is 1 % of FS), and the
   two DC inputs run side by side (benches/dsm_tt.py). Looser settings were tried on a short
   run and refused: reltol 3e-3 took the y1 peak from 0.87 to 3.4 FS, trtol 20 to 1.7 FS.
-- **What:** 'timestep too small, trouble with node ibias' at 23 us and 35 us, and with 1 pF on
-  the bench's IBIAS pin at 4.1 us, 5.08 us and 17.6 us, always exactly at a CLK edge (a whole
-  number of cycles), with the KLU and the default solver alike, and with minbreak=1e-12.
-  **Cause:** not pinned down; the step collapses to about 2e-19 s at the CLK source's
-  breakpoint, which points at two breakpoints a rounding error apart rather than at the
-  circuit. **Fix:** CLK edges 0.1 ns after each whole cycle and a 1 ns step limit: each alone
-  ran the failing deck past 8 us (the limit costs about 17 % more time); both are kept. The
-  default solver is used, and 1 pF stays on the bench's IBIAS source as its pin capacitance.
+- **What:** 'timestep too small, trouble with node ibias' at 23 us and 35 us, then (with 1 pF
+  on the pin) at 4.1 us, 4.7 us, 5.08 us, 15.9 us, 17.6 us and 26.4 us, mostly exactly at a CLK
+  edge, with the KLU and the default solver, gear and trap, itl4 = 100, gmin = 1e-10,
+  minbreak = 1e-12 and a 10 Mohm shunt on the pin alike. **Cause:** the IBIAS pin driven by an
+  ideal current source into the bias diode: the step collapsed to about 1e-19 s at that node
+  (the mechanism inside ngspice is not pinned down). **Fix:** the bench's 10 uA comes from a
+  source with 100 kohm output resistance (1.5356 V through 100 kohm, 10.0 uA at the pin's
+  0.5356 V), which ran the deck that failed at 5.08 us past 8 us; the IBIAS power is now its
+  measured current times its voltage. CLK edges 0.1 ns after each whole cycle and a 1 ns step
+  limit are kept from the earlier tries (each alone had run one failing deck further).
 
 ## int1 benches (int1_settle, int1_flip)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 %. **Cause:** the
