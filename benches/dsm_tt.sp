@@ -10,9 +10,9 @@
 * power); a renamed device makes the run fail.
 * Start: uic (no .op; the reset cycles bring the SC CMFB nodes and latches to their state; a
 * plain .op of the whole modulator fails). Accuracy: reltol 1e-3 for this long run; the
-* row's bar is 1 % of FS. Run note: with CLK edges at whole multiples of T and no step limit,
-* ngspice stopped at random cycles with timestep too small at a CLK edge (docs/design-notes.md);
-* the 0.1 ns CLK delay and the 1 ns step limit each ran past those cycles, both are kept.
+* row's bar is 1 % of FS. Run note: with an ideal IBIAS current source ngspice stopped at
+* random cycles, 'timestep too small' at node ibias (docs/design-notes.md); the 100 kohm source
+* below fixed it. The 0.1 ns CLK delay and the 1 ns step limit stay from earlier tries.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/dsm.spice
