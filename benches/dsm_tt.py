@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """dsm_tt (command bench): runs benches/dsm_tt.sp on the signed-off netlist for the two DC
-inputs x = +0.5 FS and x = -0.5 FS side by side (one ngspice thread and one folder each),
-then demodulates each bitstream by CHOP and reads the single full 255-tap sinc2 output after
-reset (DR-6).
+inputs x = +0.5 FS and x = -0.5 FS side by side (one ngspice thread and one folder a run, three
+numerical settings an input, see ATTEMPTS), then demodulates each bitstream by CHOP and reads
+the single full 255-tap sinc2 output after reset (DR-6). run_pos and run_neg print which
+setting (1 to 3) each input's figures come from.
 
 Prints per input the measured mean (dc_pos_fs, dc_neg_fs, in FS) and, as dc_error_pct_fs, the
 LARGER ABSOLUTE error of the two (second review, case 2: a gain error must not cancel between
@@ -24,19 +25,32 @@ from model.dsp import demodulate, sinc2_last, worst_dc_error_pct_fs  # noqa: E40
 T = 195.3125e-9
 RESET_CYCLES = 64
 INPUTS = {"pos": 0.5, "neg": -0.5}
+# ngspice's time step collapses ('timestep too small') at random cycles of this long run
+# (docs/design-notes.md). Each input is therefore run in three numerical settings side by side;
+# the first of them in this order that completes is used. All three simulate the same circuit.
+ATTEMPTS = [
+    ("gear_1n", "", "1n"),
+    ("gear_0p7n", "", "0.7n"),
+    ("trap_1n", "method=trap", "1n"),
+]
 PER_RUN = ["analog_power_mw", "p_ota1_mw", "p_ota2_mw", "p_comp_mw", "p_bias_mw", "ibias_ua",
            "y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs", "y2_peak_fs"]
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
 
 
-def deck(xfs):
-    """The deck for one input: the signed-off header and netlist, then the bench body."""
+def deck(xfs, options, tmax):
+    """The deck for one input and one numerical setting: the signed-off header and netlist,
+    then the bench body."""
     text = (ROOT / "benches" / "dsm_tt.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
-    body = body.replace(".param tclk=195.3125n xfs=0.5", f".param tclk=195.3125n xfs={xfs}")
-    if f"xfs={xfs}" not in body:
-        raise SystemExit("dsm_tt.sp: the line '.param tclk=195.3125n xfs=0.5' was not found")
+    for old, new in ((".param tclk=195.3125n xfs=0.5", f".param tclk=195.3125n xfs={xfs}"),
+                     (".options reltol=1e-3", f".options reltol=1e-3 {options}".rstrip()),
+                     ("tran 195.3125n 63.1u 0.146484375u 1n uic",
+                      f"tran 195.3125n 63.1u 0.146484375u {tmax} uic")):
+        if old not in body:
+            raise SystemExit(f"dsm_tt.sp: the line '{old}' was not found")
+        body = body.replace(old, new)
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}", body])
 
@@ -54,10 +68,11 @@ def read_bits(path, vddd):
 
 
 def figures(log):
+    """The figures of one run's log, or the first error line as a string."""
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         if ERROR.search(line):
-            raise SystemExit(f"{log}: {line.strip()}")
+            return line.strip()
         m = VALUE.match(line)
         if m:
             found[m.group(1)] = float(m.group(2))
@@ -67,27 +82,39 @@ def figures(log):
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    procs = {}
+    procs = []
     for tag, xfs in INPUTS.items():
-        folder = run_dir / tag
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck(xfs))
-        log = open(folder / "run.log", "w")
-        procs[tag] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    for tag, (proc, log) in procs.items():
+        for name, options, tmax in ATTEMPTS:
+            folder = run_dir / tag / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(deck(xfs, options, tmax))
+            log = open(folder / "run.log", "w")
+            procs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT), log))
+    for proc, log in procs:
         proc.wait()
         log.close()
-        if proc.returncode != 0:
-            raise SystemExit(f"dsm_tt {tag}: ngspice exited with {proc.returncode}")
 
     measured, applied, runs = [], [], {}
     for tag, xfs in INPUTS.items():
-        runs[tag] = figures(run_dir / tag / "run.log")
-        missing = [name for name in PER_RUN if name not in runs[tag]]
-        if missing:
-            raise SystemExit(f"dsm_tt {tag}: no value for {', '.join(missing)}")
-        out, chop = read_bits(run_dir / tag / "bits.txt", vddd)
+        used, why = None, []
+        for name, _, _ in ATTEMPTS:
+            folder = run_dir / tag / name
+            found = figures(folder / "run.log")
+            if isinstance(found, str):
+                why.append(f"{name}: {found}")
+                continue
+            missing = [f for f in PER_RUN if f not in found]
+            if missing or not (folder / "bits.txt").exists():
+                why.append(f"{name}: no value for {', '.join(missing) or 'bits.txt'}")
+                continue
+            used = (name, found)
+            break
+        if used is None:
+            raise SystemExit(f"dsm_tt {tag}: no run completed; " + "; ".join(why))
+        name, runs[tag] = used
+        print(f"run_{tag} = {[a[0] for a in ATTEMPTS].index(name) + 1}")
+        out, chop = read_bits(run_dir / tag / name / "bits.txt", vddd)
         if len(out) < 255:
             raise SystemExit(f"dsm_tt {tag}: {len(out)} cycles after reset, 255 needed")
         m = float(sinc2_last(demodulate(out[:255], chop[:255])))

@@ -131,3 +131,14 @@ measured by the bench named, at the corner named.
   sequence that keeps one plate on a driven node are the candidates. It moves the NTF
   zeros to 0.9967 (a floor near -50 dB, under the band-edge shaping of -32 dB) and leaves the DC
   transfer alone (set by Cs1 and Cref1); the model is to take the pole from int1_flip.
+
+## Ports that differ from the architecture's table, and why
+- `clkgen`: CLK RST_N P1 P1B P1E P1EB P1S P1X P2 P2B P2D P2DB CHOP CHOPB MIRA MIRB LATCH RST VDDD
+  VSS. P1S = P1 and not CHOP, P1X = P1 and CHOP gate the input chopper's sampling switches,
+  so front1 needs no logic of its own for them. MIRA/MIRB: the mirror swaps at P2 start while
+  CHOP must stay put from P1 start to P2 end (the comparator's XOR uses it through P2D), so
+  the mirror gets its own orientation, latched from CHOP at P1 fall, as two non-overlapping
+  phases. RST (active high, synchronous release) clears Ci.
+- `front1`: takes P1S/P1X instead of CHOP (see above); its DAC gating (P2D with D or DB) is
+  in front1.
+- `mirror1`, `mirror2`: MIRA/MIRB in place of CHOP/CHOPB, and RST for clearing Ci.
