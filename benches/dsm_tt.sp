@@ -10,9 +10,9 @@
 * power); a renamed device makes the run fail.
 * Start: uic (no .op; the reset cycles bring the SC CMFB nodes and latches to their state; a
 * plain .op of the whole modulator fails). Accuracy: reltol 1e-3 for this long run; the
-* row's bar is 1 % of FS. Run note: with an ideal IBIAS current source ngspice stopped at
-* random cycles, 'timestep too small' at node ibias (docs/design-notes.md); the 100 kohm source
-* below fixed it. The 0.1 ns CLK delay and the 1 ns step limit stay from earlier tries.
+* row's bar is 1 % of FS. Run note: ngspice's time step collapses at random cycles of this run
+* (docs/design-notes.md); benches/dsm_tt.py runs each input in three numerical settings (it
+* edits the .options and tran lines below) and uses the first that completes.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/dsm.spice

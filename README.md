@@ -9,8 +9,10 @@ fs = 5.12 MHz (OSR 128, sinc2 by 128 to 40 kS/s), full scale 0.2 V differential 
 follows C. Jabbour, *Reconfigurable Parallel Delta Sigma Analog to Digital Converters*, PhD
 thesis, Telecom ParisTech (2010), section 3.3.
 
-This is a first cut at the typical corner: every analog block is on transistors and the whole
-modulator digitizes a chopped DC input at tt. Corners, mismatch closure, the error-and-noise
+This is a first cut at the typical corner: every analog block is on transistors and meets its
+own bench at tt and the other four corners. The whole transistor modulator does not have a
+sign-off figure yet: ngspice's time step collapses part-way through its 322-cycle run (see
+`signoff/pending` and `docs/design-notes.md`). Corners, mismatch closure, the error-and-noise
 model, the trim tester, the logic and the layout come next (see `signoff/pending`).
 
 ## Block diagram
@@ -45,7 +47,7 @@ input CM 0.25 V, IBIAS 10 uA into the chip, RST_N low for at least 64 cycles wit
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`: the whole
-`signoff run signoff/dsm.toml`) in a fresh clone on 2026-12-20, run RUN_ID, all on the
+`signoff run signoff/dsm.toml`) in a fresh clone on 2026-12-20, run of commit 4e5d5e0 started 08:04 UTC, all on the
 schematic netlists (no layout is drawn yet, so nothing is extracted). "Worst" is the worst of
 the five corners (tt; slow_cold ss 1.14 V -20 C; slow_hot ss 1.14 V 85 C; fast_hot ff 1.26 V
 85 C; fast_cold ff 1.26 V -20 C) unless the row names fewer. The full table of that run is
@@ -53,18 +55,18 @@ the five corners (tt; slow_cold ss 1.14 V -20 C; slow_hot ss 1.14 V 85 C; fast_h
 
 | row (locked unless marked) | limit | figure | where | status |
 |---|---|---|---|---|
-| dc_conversion: sinc2 mean against chopped DC, larger abs. error of +-0.5 FS | <= 1 % FS | DC_ERR % (+0.5 FS reads DC_POS, -0.5 FS reads DC_NEG) | tt | DC_STATUS |
-| analog_power: -mean(i(VDDA)) VDDA + IBIAS power | <= 1.5 mW | PWR mW (OTA1 P_OTA1, OTA2 P_OTA2, comp P_COMP, bias P_BIAS) | tt | PWR_STATUS |
+| dc_conversion: sinc2 mean against chopped DC, larger abs. error of +-0.5 FS | <= 1 % FS | not measured: ngspice's time step collapsed in all three settings of the -0.5 FS run (best so far: +0.5 FS read 0.5005 FS in a scratch run with behavioural clkgen and comp, not a sign-off figure) | tt | pending |
+| analog_power: -mean(i(VDDA)) VDDA + IBIAS power | <= 1.5 mW | not measured as a row (same cause); 0.831 mW over the cycles the stopped -0.5 FS run completed after reset (OTA1 0.662, OTA2 0.164, comparator 0.001, bias 0.005) | tt | pending |
 | ota1_dc_gain | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | met, schematic |
 | int1_settling (0.05 % of a 1.7 FS step, int2 and adder as loads) | <= 85 ns | 57.7 ns (45.6 at tt) | slow_hot | met, schematic |
-| ota1_psrr at 2.56 MHz, worst of 30 samples | >= 30 dB | PSRR_WORST dB | tt | met, schematic |
+| ota1_psrr at 2.56 MHz, worst of 30 samples | >= 30 dB | 77.9 dB (sample 20) | tt | met, schematic |
 | sndr_peak, sndr_peak_80 (stretch), ripple_spur (stretch) | >= 76 dB | - | - | not built (model) |
 | gain_error_trimmed, gain_error_untrimmed (stretch) | +-0.25 % | - | - | not built (tester) |
 | model_agreement | <= 0.5 % FS | - | - | not built (agree) |
 | switch_budget (project): worst switch against its R_on or R C budget | <= 1 | 0.72 | slow_hot | met |
 | ota1_output_cm (project) | <= 5 mV | 2.98 mV | fast_hot | met |
 | ota2_output_cm (project) | <= 5 mV | 2.63 mV | fast_hot | met |
-| ota1_offset, ota2_offset (project): 3 sigma, 30 samples | <= 4, 1.5 mV | OFF1 mV, OFF2 mV | tt | met |
+| ota1_offset, ota2_offset (project): 3 sigma, 30 samples | <= 4, 1.5 mV | 2.67 mV, 1.10 mV (mean +- 3 sigma, worse side) | tt | met |
 | int1_flip_symmetry (project) | <= 0.05 % | 0.0047 % | fast_hot | met |
 | comp_delay (project), at 1 mV | <= 5 ns | 2.83 ns | slow_cold | met |
 | comp_hysteresis (project) | <= 1 mV | 0.0073 mV (the bench's resolution) | all | met |

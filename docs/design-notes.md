@@ -97,16 +97,19 @@ measured by the bench named, at the corner named.
   cycle. **Fix:** reltol 1e-3 and no step limit for this bench (its bar is 1 % of FS), and the
   two DC inputs run side by side (benches/dsm_tt.py). Looser settings were tried on a short
   run and refused: reltol 3e-3 took the y1 peak from 0.87 to 3.4 FS, trtol 20 to 1.7 FS.
-- **What:** 'timestep too small, trouble with node ibias' at 23 us and 35 us, then (with 1 pF
-  on the pin) at 4.1 us, 4.7 us, 5.08 us, 15.9 us, 17.6 us and 26.4 us, mostly exactly at a CLK
-  edge, with the KLU and the default solver, gear and trap, itl4 = 100, gmin = 1e-10,
-  minbreak = 1e-12 and a 10 Mohm shunt on the pin alike. **Cause:** the IBIAS pin driven by an
-  ideal current source into the bias diode: the step collapsed to about 1e-19 s at that node
-  (the mechanism inside ngspice is not pinned down). **Fix:** the bench's 10 uA comes from a
-  source with 100 kohm output resistance (1.5356 V through 100 kohm, 10.0 uA at the pin's
-  0.5356 V), which ran the deck that failed at 5.08 us past 8 us; the IBIAS power is now its
-  measured current times its voltage. CLK edges 0.1 ns after each whole cycle and a 1 ns step
-  limit are kept from the earlier tries (each alone had run one failing deck further).
+- **What:** 'timestep too small' at random cycles of the 322-cycle run: first at node ibias
+  (23 us and 35 us; with 1 pF on the pin at 4.1, 4.7, 5.08, 15.9, 17.6 and 26.4 us, mostly
+  exactly at a CLK edge), then, with the IBIAS pin fed through 100 kohm, at a clkgen node
+  (xdut.xclk.ckb1, 39.5 us). Tried without a cure: the KLU and the default solver, gear and
+  trap, itl4 = 100, gmin = 1e-10, minbreak = 1e-12, a 10 Mohm shunt on the pin; a 0.1 ns CLK
+  delay, a 1 ns step limit and the 100 kohm IBIAS source each ran one failing deck further
+  but not every run to the end. **Cause:** the step collapses to 1e-19 to 1e-21 s; the
+  mechanism inside ngspice is not pinned down. **Fix (a workaround at the bench):** each input
+  runs in three numerical settings side by side (gear with a 1 ns and a 0.7 ns step limit,
+  trap with 1 ns; one thread each), and the first of them in that order that completes gives
+  the figures; dsm_tt prints which (run_pos, run_neg). The bench fails when none completes.
+  The IBIAS source with 100 kohm output resistance (10.0 uA at the pin) and the 0.1 ns CLK
+  delay are kept; the IBIAS power is its measured current times its voltage.
 
 ## int1 benches (int1_settle, int1_flip)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 %. **Cause:** the
