@@ -18,5 +18,5 @@ its rows name, and ota1_psrr for 30 samples.
 | dac_trim | 63 s | 5 corners |
 | dsm_tt | about 40 min in the CI run of commit 4e5d5e0 (six ngspice runs side by side: two inputs in three settings; the longest, gear with a 1 ns limit, sets the time) | tt |
 
-Whole `.ci/run` on this machine: about 58 minutes (the CI run of commit 4e5d5e0, 08:03 to 09:01 UTC; dsm_tt ran to its 60-minute limit side: its longest run, +0.5 FS in gear with a 1 ns limit, took about 56 minutes). The architecture's budget is 90 minutes on 2 cores;
+Whole `.ci/run` on this machine: about 58 minutes (the CI run of commit 4e5d5e0, 08:03 to 09:01 UTC; dsm_tt, whose limit is 60 minutes: its longest run, +0.5 FS in gear with a 1 ns limit, took about 56 minutes). The architecture's budget is 90 minutes on 2 cores;
 a 2-core run was not tried.
