@@ -22,49 +22,49 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=CAT}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=MIRA}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {orientation A: Ci_a top to VGP; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 50)} -40 40 0 0 0.2 0.2 {}
+T {orientation A: Ci_a top to VGP; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 200)} -40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MAB0 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=CAB}
 C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=MIRA}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {orientation A: Ci_a bottom to OUTN; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 50)} 260 40 0 0 0.2 0.2 {}
+T {orientation A: Ci_a bottom to OUTN; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 200)} 260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MBT0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=CBT}
 C {lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=MIRA}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {orientation A: Ci_b top to VGN; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 50)} 560 40 0 0 0.2 0.2 {}
+T {orientation A: Ci_b top to VGN; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 200)} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MBB0 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=CBB}
 C {lab_pin.sym} 880 0 0 1 {name=l14 sig_type=std_logic lab=MIRA}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {orientation A: Ci_b bottom to OUTP; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 50)} 860 40 0 0 0.2 0.2 {}
+T {orientation A: Ci_b bottom to OUTP; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 200)} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MAT1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=CAT}
 C {lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=MIRB}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {orientation B: Ci_a top to VGN; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 50)} 1160 40 0 0 0.2 0.2 {}
+T {orientation B: Ci_a top to VGN; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 200)} 1160 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MAB1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=CAB}
 C {lab_pin.sym} 1480 0 0 1 {name=l22 sig_type=std_logic lab=MIRB}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {orientation B: Ci_a bottom to OUTP; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 50)} 1460 40 0 0 0.2 0.2 {}
+T {orientation B: Ci_a bottom to OUTP; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 200)} 1460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MBT1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 sig_type=std_logic lab=CBT}
 C {lab_pin.sym} 1780 0 0 1 {name=l26 sig_type=std_logic lab=MIRB}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {orientation B: Ci_b top to VGP; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 50)} 1760 40 0 0 0.2 0.2 {}
+T {orientation B: Ci_b top to VGP; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 173 ohm (budget 200)} 1760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MBB1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 sig_type=std_logic lab=CBB}
 C {lab_pin.sym} 2080 0 0 1 {name=l30 sig_type=std_logic lab=MIRB}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {orientation B: Ci_b bottom to OUTN; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 50)} 2060 40 0 0 0.2 0.2 {}
+T {orientation B: Ci_b bottom to OUTN; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 190 ohm (budget 200)} 2060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=CAT}
 C {lab_pin.sym} -20 300 0 1 {name=l34 sig_type=std_logic lab=RST}

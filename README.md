@@ -92,6 +92,7 @@ The project needs the chip machine's tools (ngspice, xschem, the IHP SG13G2 kit 
 everything that fails stands in `signoff/pending`.
 
     make demo    # the modulator at tt on chopped DC inputs of +-0.5 FS; prints the sinc2 results
+                 # (today it stops: the -0.5 FS run does not finish, see signoff/pending)
     make test    # pytest, netlist check, the whole sign-off, then signoff/pending (what CI runs)
 
 `.ci/run` installs what it uses and calls `make test`. `make netlists` regenerates
