@@ -26,7 +26,7 @@ T = 195.3125e-9
 RESET_CYCLES = 64
 INPUTS = {"pos": 0.5, "neg": -0.5}
 # ngspice's time step collapses ('timestep too small') at random cycles of this long run
-# (docs/design-notes.md). Each input is therefore run in three numerical settings side by side;
+# (doc/design-notes.md). Each input is therefore run in three numerical settings side by side;
 # the first of them in this order that completes is used. All three simulate the same circuit.
 ATTEMPTS = [
     ("gear_1n", "", "1n"),

@@ -11,7 +11,7 @@
 * Start: uic (no .op; the reset cycles bring the SC CMFB nodes and latches to their state; a
 * plain .op of the whole modulator fails). Accuracy: reltol 1e-3 for this long run; the
 * row's bar is 1 % of FS. Run note: ngspice's time step collapses at random cycles of this run
-* (docs/design-notes.md); benches/dsm_tt.py runs each input in three numerical settings (it
+* (doc/design-notes.md); benches/dsm_tt.py runs each input in three numerical settings (it
 * edits the .options and tran lines below) and uses the first that completes.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice

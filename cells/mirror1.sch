@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {mirror1: swaps Ci_a and Ci_b between the halves each cycle at P2 start (DR-2): each MIM keeps its top plate on a virtual ground and its bottom plate on an output. MIRA/MIRB non-overlapping from clkgen.} 0 -200 0 0 0.3 0.3 {}
+T {mirror1: Ci_a and Ci_b swap halves at each P2 start. MIRAE/MIRBE open the virtual-ground side before MIRA/MIRB open the output side, so the output switch charge cannot reach Ci.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VGP sim_pinnumber=1}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VGN sim_pinnumber=2}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=OUTP sim_pinnumber=3}
@@ -15,11 +15,13 @@ C {iopin.sym} -300 240 0 0 {name=p7 lab=CBT sim_pinnumber=7}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=CBB sim_pinnumber=8}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=MIRA sim_pinnumber=9}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=MIRB sim_pinnumber=10}
-C {ipin.sym} -300 400 0 0 {name=p11 lab=RST sim_pinnumber=11}
-C {iopin.sym} -300 440 0 0 {name=p12 lab=VSS sim_pinnumber=12}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=MIRAE sim_pinnumber=11}
+C {ipin.sym} -300 440 0 0 {name=p13 lab=MIRBE sim_pinnumber=12}
+C {ipin.sym} -300 480 0 0 {name=p14 lab=RST sim_pinnumber=13}
+C {iopin.sym} -300 520 0 0 {name=p12 lab=VSS sim_pinnumber=14}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MAT0 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=CAT}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=MIRA}
+C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=MIRAE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {orientation A: Ci_a top to VGP; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 43 ohm (budget 50)} -40 40 0 0 0.2 0.2 {}
@@ -31,7 +33,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {orientation A: Ci_a bottom to OUTN; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 48 ohm (budget 50)} 260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MBT0 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=CBT}
-C {lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=MIRA}
+C {lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=MIRAE}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {orientation A: Ci_b top to VGN; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 43 ohm (budget 50)} 560 40 0 0 0.2 0.2 {}
@@ -43,7 +45,7 @@ C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {orientation A: Ci_b bottom to OUTP; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 48 ohm (budget 50)} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MAT1 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=CAT}
-C {lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=MIRB}
+C {lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=MIRBE}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {orientation B: Ci_a top to VGN; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 43 ohm (budget 50)} 1160 40 0 0 0.2 0.2 {}
@@ -55,7 +57,7 @@ C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {orientation B: Ci_a bottom to OUTP; bottom plate on an output up to 0.38 V: unit R*W 3.8 kohm*um at slow_cold gives at most 48 ohm (budget 50)} 1460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MBT1 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 sig_type=std_logic lab=CBT}
-C {lab_pin.sym} 1780 0 0 1 {name=l26 sig_type=std_logic lab=MIRB}
+C {lab_pin.sym} 1780 0 0 1 {name=l26 sig_type=std_logic lab=MIRBE}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {orientation B: Ci_b top to VGP; top plate at VG 0.20 V: unit R*W 1.4 kohm*um at slow_cold gives about 43 ohm (budget 50)} 1760 40 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ thesis, Telecom ParisTech (2010), section 3.3.
 This is a first cut at the typical corner: every analog block is on transistors and meets its
 own bench at tt and the other four corners. The whole transistor modulator does not have a
 sign-off figure yet: ngspice's time step collapses part-way through its 322-cycle run (see
-`signoff/pending` and `docs/design-notes.md`). Corners, mismatch closure, the error-and-noise
+`signoff/pending` and `doc/design-notes.md`). Corners, mismatch closure, the error-and-noise
 model, the trim tester, the logic and the layout come next (see `signoff/pending`).
 
 ## Block diagram
@@ -82,7 +82,7 @@ fast_hot), A0 at the swing ends 69.4 dB (59.2 at fast_hot: the 60 dB target is m
 decision 2.1 ns at 1 mV (3.0, slow_hot); non-overlap 3.7 ns (2.65, fast_cold), P2D 5.7 ns after
 P2 (4.1 to 8.3 over the corners). Switch windows (unit switch, R_on 3x its rail value): NMOS up
 to 0.305 V at slow_cold (0.394 tt, 0.509 fast_hot), PMOS from 0.792 V at slow_cold (0.759 tt,
-0.733 fast_hot); see `docs/design-notes.md` for why FS stays 0.2 V.
+0.733 fast_hot); see `doc/design-notes.md` for why FS stays 0.2 V.
 
 ## Set-up
 
@@ -113,7 +113,7 @@ inputs of known value (seeded synthetic sines, hand-made chopped DC bitstreams i
 `tests/faults/sign_flip.patch` make it fail; `signoff` plants them as its `[[fault]]` entries.
 
 ## Documents
-- `docs/design-notes.md`: each design failure met, its cause and its fix.
-- `docs/review.md`: the review table (DR-1 to DR-14 and the second review's cases), the test or
+- `doc/design-notes.md`: each design failure met, its cause and its fix.
+- `doc/review.md`: the review table (DR-1 to DR-14 and the second review's cases), the test or
   run for each and its latest result.
-- `docs/ci-times.md`: per-bench run times.
+- `doc/ci-times.md`: per-bench run times.

@@ -19,7 +19,7 @@ one `.ci/run` in a fresh clone, on the schematic netlists.
 | DR-10 | OTA1 noise and power budget | ota1 Cc and power from `ota1_ac`; `dsm_tt` prints analog power; power by block from the block benches | dsm_tt power by block at tt, over the cycles the stopped -0.5 FS run completed: OTA1 0.662 mW, OTA2 0.164 mW, comparator 0.001 mW, bias 0.005 mW (IBIAS pin); OTA1 Cc 3.75 pF (below the noise budget's 5 pF; the model's noise terms: not built yet) |
 | DR-11 | P2 charge-transfer switches too slow | P2 path (R_top + R_short/2) Cs1 and the DAC path measured on the real `front1` in `switch_window` (row switch_budget); `int1_settle` runs through the real switches | tau_p2_ns 0.54 ns at worst (slow_hot, budget 1), tau_dac_ns 0.49 ns (1), tau_p1_ns 2.3 ns (7), mirror switches 36 ohm and 31 ohm (50); int1_settling met |
 | DR-12 | split trim caps under the MIM minimum | trim caps unsplit, one 4 fF MIM unit (1.58 um square), in parallel with the VREFN-precharged half B through static gates | drawn in `caps1`/`front1`; DRC of caps1 and the trim LSB bench: not built yet (pending: layout-int1, trim) |
-| DR-13 | CI time | per-bench times in `docs/ci-times.md`; whole `.ci/run` time | see docs/ci-times.md |
+| DR-13 | CI time | per-bench times in `doc/ci-times.md`; whole `.ci/run` time | see doc/ci-times.md |
 | DR-14 | power sign; ripple row from a run without mismatch | `dsm_tt`: power = -mean(i(VDDA)) VDDA + IBIAS power, positive; ripple row waits for the model | 0.831 mW at tt over the cycles the stopped -0.5 FS run completed, positive, IBIAS power included (no row figure yet: pending); ripple row: not built yet (model) |
 | R2-1 | the trim could only add reference charge: range 0 to +6.2 %, code 0 nominal | fixed halves 0.968 pF, so code 16 gives 2.000 pF: range -3.2 % (code 0) to +3.0 % (code 31) in `caps1`; the tester case with planted +3 % and -3 % gain errors waits for the tester | halves changed; tester case not built yet (pending: tester) |
 | R2-2 | signed DC error and model difference pass a gain error that cancels | dc_error_pct_fs is the larger absolute error of the two inputs (`benches/dsm_tt.py`, `worst_dc_error_pct_fs`); test with a planted -20 % gain error reports 10 % | test passes in `tests/test_dsp.py`; mean_diff_pct_fs as an absolute difference waits for the agree bench (pending: model) |
