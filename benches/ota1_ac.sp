@@ -4,12 +4,13 @@
 *   XA  open loop, outputs held at the operating point (differential 0):      dc_gain_db, gbw_mhz, cm_out_v, cm_err_mv, vctrl_v, power_mw
 *   XL  open loop, outputs held at 0.16 / 0.36 V (differential -0.2 V):        a0_lo_db
 *   XH  open loop, outputs held at 0.36 / 0.16 V (differential +0.2 V):        a0_hi_db
-*   XF  integrator loop closed by capacitors (charge-transfer phase of int1):  pm_deg, slew_vus
-* Loads (int1 in its charge-transfer phase, one side): Ci 16 pF from each output back to the
-* opposite virtual ground, Cs1 8 pF + Cref1 2 pF + 0.7 pF parasitics (switches, plates, the
-* input-pair gate) from each virtual ground to ground: beta = 16/26.7 = 0.60; the output sees
-* Ci in series with 10.7 pF (6.4 pF) plus 1 pF of wiring and mirror switches to ground.
-* The open-loop instances carry 7 pF from each output to ground, the same load.
+*   XF  int1 in its charge-transfer phase, from its real cells:                pm_deg, cm_pm_deg
+*   XS  capacitor-only integrator loop with a step on the Cs plates:           slew_vus
+* XF's loads are int1's own cells in P2 (front1, caps1, mirror1 in orientation A, D = 1, trim
+* code 16) and the next stage on y1 (front2 with caps2, the adder), so the feedback factor (about
+* 0.6), the switch resistances and every plate and wire parasitic of the cells are those of the
+* real phase. XS: Ci 16 pF from each output back to the opposite virtual ground, Cs1 8 pF +
+* Cref1 2 pF + 0.7 pF to ground, 1 pF on each output. The open-loop instances carry 7 pF from each output to ground.
 *
 * Bench-only DC paths (design review DR-5), none acts at the measured frequencies:
 * - DC-only differential loop: the differential output minus its target is fed back to the
@@ -19,7 +20,7 @@
 *   1 MH inductor to the output CM, the value the refresh capacitors (discharged to VCMO in P1,
 *   put across output and VC in P2) converge to. The inductor is a short in .op (gate leakage
 *   cannot pull VC) and 6 G ohm or more from 1 kHz up, far above the 0.4 pF sense capacitors.
-* - The virtual grounds of XF get their DC (VCMI plus the DC loop) through 1 MH inductors too.
+* - The virtual grounds of XF and XS get their DC (VCMI plus the DC loop) through 1 MH inductors too.
 * P2 is held high and P1 low: the refresh capacitors sit across output and VC as in the
 * charge-transfer phase.
 * Loop gain of XF: the loop is broken at the OTA input gates by a differential voltage source
@@ -84,21 +85,27 @@ Ecmh vchh 0 outph 0 0.5
 Ecmhx vcsh vchh outnh 0 0.5
 Lsvh xh.vc vcsh 1Meg
 
-* closed-loop instance: integrator feedback network, loop broken at the gates
+* closed-loop instance: int1 in its charge-transfer phase (P2, P2D high, mirror in orientation A,
+* D = 1, trim code 16), built from its real cells, loop broken at the OTA gates
 Iibf vdda_f ibiasf 10u
 Xbf ibiasf ibf ib2 vdda_f 0 bias
-XF inpf innf outpf outnf vcmo p1 p2 ibf vdda_f 0 ota1
-CIp outpf vgn 16p
-CIn outnf vgp 16p
-CSp vgp sp 10p
-CSn vgn sn 10p
-CPp vgp 0 0.7p
-CPn vgn 0 0.7p
-CLfp outpf 0 1p
-CLfn outnf 0 1p
-* step source for slew: the Cs plates step by +-0.3 V at 20 ns (only in .tran)
-Vsp sp 0 dc 0 pwl(0 0 20n 0 20.5n 0.3)
-Vsn sn 0 dc 0 pwl(0 0 20n 0 20.5n -0.3)
+XF inpf innf outpf outnf vcmof p1 p2 ibf vdda_f 0 ota1
+Vcmof vcmof 0 dc {vcmo} ac 0
+Vcmi vcmi 0 {vcmi}
+Vrp vrefp 0 0.95
+Vrn vrefn 0 0.15
+Vpin pin 0 0.25
+Vhi hi 0 {vddd}
+Xfrf pin pin vcmi vrefp vrefn topp topn vgp vgn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4
++ tn0 tn1 tn2 tn3 tn4 p1 p1 p1 p1 hi hi hi p1 hi p1 p1 p1 p1 hi 0 front1
+Xcpf topp topn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 cat cab cbt cbb caps1
+Xmrf vgp vgn outpf outnf cat cab cbt cbb hi p1 hi p1 p1 0 mirror1
+* next stage on y1: int2's sampling switches and caps, the adder's branches (both idle in P2)
+Xfr2 outpf outnf vcmi top2p top2n vg2p vg2n sb2p sb2n p1 p1 hi 0 front2
+Xcp2 top2p top2n sb2p sb2n c2at c2ab c2bt c2bb caps2
+Vvg2p vg2p 0 {vcmi}
+Vvg2n vg2n 0 {vcmi}
+Xadf sbp sbn outpf outnf vcmi vcmi sump sumn vcmi p1 hi 0 adder
 Bff fbxf 0 V = -{kfb}*(v(outpf)-v(outnf))
 Rff fbxf fbf 1G
 Cff fbf 0 1
@@ -112,6 +119,33 @@ Ecmf vchf 0 outpf 0 0.5
 Ecmfx vcsf vchf outnf 0 0.5
 Lsvf xf.vc vcsf 1Meg
 
+* slew instance: the same OTA in a capacitor-only integrator loop, the Cs plates stepped by
+* +-0.3 V at 20 ns (only in .tran)
+Iibs vdda_s ibiass 10u
+VddS vdda_s 0 {vdd}
+Xbs ibiass ibs ib2 vdda_s 0 bias
+XS vgsp vgsn outps outns vcmo p1 p2 ibs vdda_s 0 ota1
+CIsp outps vgsn 16p
+CIsn outns vgsp 16p
+CSsp vgsp ssp 10p
+CSsn vgsn ssn 10p
+CPsp vgsp 0 0.7p
+CPsn vgsn 0 0.7p
+CLsp outps 0 1p
+CLsn outns 0 1p
+Vssp ssp 0 dc 0 pwl(0 0 20n 0 20.5n 0.3)
+Vssn ssn 0 dc 0 pwl(0 0 20n 0 20.5n -0.3)
+Bfs fbxs 0 V = -{kfb}*(v(outps)-v(outns))
+Rfs fbxs fbs 1G
+Cfs fbs 0 1
+Bvsp vgspd 0 V = {vcmi} + 0.5*v(fbs)
+Bvsn vgsnd 0 V = {vcmi} - 0.5*v(fbs)
+Lsp vgsp vgspd 1Meg
+Lsn vgsn vgsnd 1Meg
+Ecms vchs 0 outps 0 0.5
+Ecmsx vcss vchs outns 0 0.5
+Lsvs xs.vc vcss 1Meg
+
 * 1e11 ohm from every node to ground (ngspice rshunt): without it the .op can fail at single
 * corners and fall back silently to a transient op with wrong values; 100 G ohm is idle at every
 * measured frequency and 1 % of the DC-only loop's 1 G ohm
@@ -119,6 +153,7 @@ Lsvf xf.vc vcsf 1Meg
 * starting guesses for the operating point (outputs at their targets, VC at VCMO)
 .nodeset v(outpa)=0.26 v(outna)=0.26 v(xa.vc)=0.26 v(outpl)=0.16 v(outnl)=0.36 v(xl.vc)=0.26
 .nodeset v(outph)=0.36 v(outnh)=0.16 v(xh.vc)=0.26 v(outpf)=0.26 v(outnf)=0.26 v(xf.vc)=0.26
+.nodeset v(outps)=0.26 v(outns)=0.26 v(xs.vc)=0.26 v(vgp)=0.2 v(vgn)=0.2
 
 .control
 op
@@ -151,6 +186,20 @@ echo "a0_lo_db = $&a0_lo_db"
 echo "a0_hi_db = $&a0_hi_db"
 meas ac gbw_mhz find fmhz when dba=0
 meas ac pm_deg find pmv when tdb=0
+* CM loop: VCMO of XF driven instead; x = VC / VCMO is beta H of the closed CM loop, so the loop
+* gain is T = x / (1 - x). This takes the CMFB pair's gain from VCMO and from VC as equal and
+* opposite, which holds below its tail pole (far above the CM crossover).
+alter @vac[acmag] = 0
+alter @vcmof[acmag] = 1
+ac dec 20 1k 1G
+let xcm = v(xf.vc)/v(vcmof)
+let tcm = xcm/(1 - xcm)
+let tcmdb = db(tcm)
+let pmc = 180 + 180/pi*cph(tcm)
+let pmc = pmc - 360*floor((pmc+180)/360)
+meas ac cm_pm_deg find pmc when tcmdb=0
+let fcm = frequency/1e6
+meas ac cm_ugf_mhz find fcm when tcmdb=0
 * for the slew run the 1 MH servo inductors are cut to 1 H (1 MH stalls the transient solver);
 * 1 H is 60 M ohm or more above 10 MHz, far above the node capacitances, so over 120 ns they
 * carry no signal; the run starts from the operating point above
@@ -160,9 +209,12 @@ alter lsvh = 1
 alter lsvf = 1
 alter lgp = 1
 alter lgn = 1
+alter lsvs = 1
+alter lsp = 1
+alter lsn = 1
 tran 0.1n 120n
-let dvp = deriv(v(outpf))
-let dvn = deriv(v(outnf))
+let dvp = deriv(v(outps))
+let dvn = deriv(v(outns))
 let slew_vus = 1e-6*min(vecmax(dvp), -vecmin(dvn))
 echo "slew_vus = $&slew_vus"
 .endc
