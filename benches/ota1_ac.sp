@@ -102,7 +102,7 @@ Xcpf topp topn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 c
 Xmrf vgp vgn outpf outnf cat cab cbt cbb hi p1 hi p1 p1 0 mirror1
 * next stage on y1: int2's sampling switches and caps, the adder's branches (both idle in P2)
 Xfr2 outpf outnf vcmi top2p top2n vg2p vg2n sb2p sb2n p1 p1 hi 0 front2
-Xcp2 top2p top2n sb2p sb2n c2at c2ab c2bt c2bb caps2
+Xcp2 top2p top2n sb2p sb2n c2at c2ab c2bt c2bb 0 caps2
 Vvg2p vg2p 0 {vcmi}
 Vvg2n vg2n 0 {vcmi}
 Xadf sbp sbn outpf outnf vcmi vcmi sump sumn vcmi p1 hi 0 adder

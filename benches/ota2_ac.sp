@@ -5,13 +5,13 @@
 *   XA  open loop, outputs held at the operating point (differential 0):      dc_gain_db, gbw_mhz, cm_out_v, cm_err_mv, vctrl_v, power_mw
 *   XL  open loop, outputs held at 0.16 / 0.36 V (differential -0.2 V):        a0_lo_db
 *   XH  open loop, outputs held at 0.36 / 0.16 V (differential +0.2 V):        a0_hi_db
-*   XF  integrator loop closed by capacitors (charge-transfer phase of int2):  pm_deg, slew_vus
-* Loads (int2 in its charge-transfer phase, one side): Ci2 2 pF from each output back to the
-* opposite virtual ground, Cs2 0.5 pF + 0.1 pF of switch and plate parasitics from each virtual
-* ground to ground (the input-pair gate capacitance comes with the transistors):
-* beta = 2/(2.6 + Cgate), about 0.7; 1 pF of wiring, mirror switches and the adder branch on each
-* output. The open-loop instances carry 1.5 pF from each output to ground (Ci2 in series with
-* the 0.6 pF, plus the 1 pF).
+*   XF  int2 in its charge-transfer phase, from its real cells:                pm_deg, cm_pm_deg
+*   XS  capacitor-only integrator loop with a step on the Cs2 plates:          slew_vus
+* XF's loads are int2's own cells in P2 (front2, caps2, mirror2 in orientation A) and the next
+* stage on y2 (the adder), so the feedback factor (about 0.7), the switch resistances and the
+* plate and wire parasitics of the cells are those of the real phase. XS: Ci2 2 pF from each
+* output back to the opposite virtual ground, Cs2 0.5 pF + 0.1 pF to ground, 1 pF on each
+* output. The open-loop instances carry 1.5 pF from each output to ground.
 *
 * Bench-only DC paths (design review DR-5), none acts at the measured frequencies:
 * - DC-only differential loop: the differential output minus its target is fed back to the
@@ -85,21 +85,20 @@ Ecmh vchh 0 outph 0 0.5
 Ecmhx vcsh vchh outnh 0 0.5
 Lsvh xh.vc vcsh 1Meg
 
-* closed-loop instance: integrator feedback network, loop broken at the gates
+* closed-loop instance: int2 in its charge-transfer phase (P2 high, mirror in orientation A),
+* built from its real cells, loop broken at the OTA gates
 Iibf vdda_f ibiasf 10u
 Xbf ibiasf ib1 ibf vdda_f 0 bias
-XF inpf innf outpf outnf vcmo p1 p2 ibf vdda_f 0 ota2
-CIp outpf vgn 2p
-CIn outnf vgp 2p
-CSp vgp sp 0.5p
-CSn vgn sn 0.5p
-CPp vgp 0 0.1p
-CPn vgn 0 0.1p
-CLfp outpf 0 1p
-CLfn outnf 0 1p
-* step source for slew: the Cs2 plates step by +-0.5 V at 20 ns (only in .tran): 0.125 V a side at the outputs
-Vsp sp 0 dc 0 pwl(0 0 20n 0 20.5n 0.5)
-Vsn sn 0 dc 0 pwl(0 0 20n 0 20.5n -0.5)
+XF inpf innf outpf outnf vcmof p1 p2 ibf vdda_f 0 ota2
+Vcmof vcmof 0 dc {vcmo} ac 0
+Vcmi vcmi 0 {vcmi}
+Vy1 y1 0 0.26
+Vhi hi 0 {vddd}
+Xfrf y1 y1 vcmi topp topn vgp vgn sbp sbn p1 p1 hi 0 front2
+Xcpf topp topn sbp sbn cat cab cbt cbb 0 caps2
+Xmrf vgp vgn outpf outnf cat cab cbt cbb hi p1 hi p1 p1 0 mirror2
+* next stage on y2: the adder's y2 branches (idle in P2)
+Xadf vcmi vcmi y1 y1 outpf outnf sump sumn vcmi p1 hi 0 adder
 Bff fbxf 0 V = -{kfb}*(v(outpf)-v(outnf))
 Rff fbxf fbf 1G
 Cff fbf 0 1
@@ -113,6 +112,33 @@ Ecmf vchf 0 outpf 0 0.5
 Ecmfx vcsf vchf outnf 0 0.5
 Lsvf xf.vc vcsf 1Meg
 
+* slew instance: the same OTA in a capacitor-only integrator loop, the Cs2 plates stepped by
+* +-0.5 V at 20 ns (only in .tran), 0.125 V a side at the outputs
+Iibs vdda_s ibiass 10u
+VddS vdda_s 0 {vdd}
+Xbs ibiass ib1 ibs vdda_s 0 bias
+XS vgsp vgsn outps outns vcmo p1 p2 ibs vdda_s 0 ota2
+CIsp outps vgsn 2p
+CIsn outns vgsp 2p
+CSsp vgsp ssp 0.5p
+CSsn vgsn ssn 0.5p
+CPsp vgsp 0 0.1p
+CPsn vgsn 0 0.1p
+CLsp outps 0 1p
+CLsn outns 0 1p
+Vssp ssp 0 dc 0 pwl(0 0 20n 0 20.5n 0.5)
+Vssn ssn 0 dc 0 pwl(0 0 20n 0 20.5n -0.5)
+Bfs fbxs 0 V = -{kfb}*(v(outps)-v(outns))
+Rfs fbxs fbs 1G
+Cfs fbs 0 1
+Bvsp vgspd 0 V = {vcmi} + 0.5*v(fbs)
+Bvsn vgsnd 0 V = {vcmi} - 0.5*v(fbs)
+Lsp vgsp vgspd 1Meg
+Lsn vgsn vgsnd 1Meg
+Ecms vchs 0 outps 0 0.5
+Ecmsx vcss vchs outns 0 0.5
+Lsvs xs.vc vcss 1Meg
+
 * 1e11 ohm from every node to ground (ngspice rshunt): without it the .op can fail at single
 * corners and fall back silently to a transient op with wrong values; 100 G ohm is idle at every
 * measured frequency and 1 % of the DC-only loop's 1 G ohm
@@ -120,6 +146,7 @@ Lsvf xf.vc vcsf 1Meg
 * starting guesses for the operating point (outputs at their targets, VC at VCMO)
 .nodeset v(outpa)=0.26 v(outna)=0.26 v(xa.vc)=0.26 v(outpl)=0.16 v(outnl)=0.36 v(xl.vc)=0.26
 .nodeset v(outph)=0.36 v(outnh)=0.16 v(xh.vc)=0.26 v(outpf)=0.26 v(outnf)=0.26 v(xf.vc)=0.26
+.nodeset v(outps)=0.26 v(outns)=0.26 v(xs.vc)=0.26 v(vgp)=0.2 v(vgn)=0.2
 
 .control
 op
@@ -152,6 +179,20 @@ echo "a0_lo_db = $&a0_lo_db"
 echo "a0_hi_db = $&a0_hi_db"
 meas ac gbw_mhz find fmhz when dba=0
 meas ac pm_deg find pmv when tdb=0
+* CM loop: VCMO of XF driven instead; x = VC / VCMO is beta H of the closed CM loop, so the loop
+* gain is T = x / (1 - x). This takes the CMFB pair's gain from VCMO and from VC as equal and
+* opposite, which holds below its tail pole (far above the CM crossover).
+alter @vac[acmag] = 0
+alter @vcmof[acmag] = 1
+ac dec 20 1k 1G
+let xcm = v(xf.vc)/v(vcmof)
+let tcm = xcm/(1 - xcm)
+let tcmdb = db(tcm)
+let pmc = 180 + 180/pi*cph(tcm)
+let pmc = pmc - 360*floor((pmc+180)/360)
+meas ac cm_pm_deg find pmc when tcmdb=0
+let fcm = frequency/1e6
+meas ac cm_ugf_mhz find fcm when tcmdb=0
 * for the slew run the 1 MH servo inductors are cut to 1 H (1 MH stalls the transient solver);
 * 1 H is 60 M ohm or more above 10 MHz, far above the node capacitances, so over 120 ns they
 * carry no signal; the run starts from the operating point above
@@ -161,9 +202,12 @@ alter lsvh = 1
 alter lsvf = 1
 alter lgp = 1
 alter lgn = 1
+alter lsvs = 1
+alter lsp = 1
+alter lsn = 1
 tran 0.1n 120n
-let dvp = deriv(v(outpf))
-let dvn = deriv(v(outnf))
+let dvp = deriv(v(outps))
+let dvn = deriv(v(outns))
 let slew_vus = 1e-6*min(vecmax(dvp), -vecmin(dvn))
 echo "slew_vus = $&slew_vus"
 .endc

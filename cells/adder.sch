@@ -89,3 +89,43 @@ C {lab_pin.sym} 1480 300 0 1 {name=l42 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1520 330 0 0 {name=l43 sig_type=std_logic lab=A2N}
 C {lab_pin.sym} 1520 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {C2 bottom plates shorted in P2} 1460 340 0 0 0.2 0.2 {}
+C {capa.sym} 0 740 0 0 {name=CW1 m=1 value=12f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 710 0 0 {name=l45 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 0 770 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {u route from int1's Cs1 bottom plates, 150 um at 75 aF/um, plus the Cu bottom plate 1.1 fF} -40 780 0 0 0.2 0.2 {}
+C {capa.sym} 300 740 0 0 {name=CW2 m=1 value=12f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 710 0 0 {name=l47 sig_type=std_logic lab=UN}
+C {lab_pin.sym} 300 770 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {as CW1} 260 780 0 0 0.2 0.2 {}
+C {capa.sym} 600 740 0 0 {name=CW3 m=1 value=3.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 710 0 0 {name=l49 sig_type=std_logic lab=A1P}
+C {lab_pin.sym} 600 770 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {C1 bottom plate 2.6 fF (Metal5 plate 12.7 um square) plus 10 um route} 560 780 0 0 0.2 0.2 {}
+C {capa.sym} 900 740 0 0 {name=CW4 m=1 value=3.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 710 0 0 {name=l51 sig_type=std_logic lab=A1N}
+C {lab_pin.sym} 900 770 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {as CW3} 860 780 0 0 0.2 0.2 {}
+C {capa.sym} 1200 740 0 0 {name=CW5 m=1 value=4.9f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 710 0 0 {name=l53 sig_type=std_logic lab=A2P}
+C {lab_pin.sym} 1200 770 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {C2 bottom plate 4.1 fF (Metal5 plate 17.5 um square) plus 10 um route} 1160 780 0 0 0.2 0.2 {}
+C {capa.sym} 1500 740 0 0 {name=CW6 m=1 value=4.9f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 710 0 0 {name=l55 sig_type=std_logic lab=A2N}
+C {lab_pin.sym} 1500 770 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {as CW5} 1460 780 0 0 0.2 0.2 {}
+C {capa.sym} 1800 740 0 0 {name=CW7 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 710 0 0 {name=l57 sig_type=std_logic lab=Y2P}
+C {lab_pin.sym} 1800 770 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {y2 route from int2, 100 um} 1760 780 0 0 0.2 0.2 {}
+C {capa.sym} 2100 740 0 0 {name=CW8 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 710 0 0 {name=l59 sig_type=std_logic lab=Y2N}
+C {lab_pin.sym} 2100 770 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {as CW7} 2060 780 0 0 0.2 0.2 {}
+C {capa.sym} 2400 740 0 0 {name=CW9 m=1 value=2.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2400 710 0 0 {name=l61 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 2400 770 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {sum node to comp, 30 um} 2360 780 0 0 0.2 0.2 {}
+C {capa.sym} 2700 740 0 0 {name=CW10 m=1 value=2.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 710 0 0 {name=l63 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 2700 770 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {as CW9} 2660 780 0 0 0.2 0.2 {}

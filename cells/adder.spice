@@ -15,4 +15,14 @@ XMY2N A2N P1 Y2N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMRN SUMN P2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMS1 A1P P2 A1N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMS2 A2P P2 A2N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+CW1 UP VSS 12f m=1
+CW2 UN VSS 12f m=1
+CW3 A1P VSS 3.3f m=1
+CW4 A1N VSS 3.3f m=1
+CW5 A2P VSS 4.9f m=1
+CW6 A2N VSS 4.9f m=1
+CW7 Y2P VSS 7.5f m=1
+CW8 Y2N VSS 7.5f m=1
+CW9 SUMP VSS 2.3f m=1
+CW10 SUMN VSS 2.3f m=1
 .ends

@@ -46,3 +46,15 @@ C {lab_pin.sym} 1480 0 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {MOC2: W=5u L=0.5u ng=1. cascode of MO2, MCI's density} 1460 40 0 0 0.2 0.2 {}
+C {capa.sym} 0 460 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 430 0 0 {name=l25 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 0 490 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {bias line to ota1, 200 um of Metal2 at 75 aF/um} -40 500 0 0 0.2 0.2 {}
+C {capa.sym} 300 460 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 430 0 0 {name=l27 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 300 490 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {bias line to ota2, 200 um} 260 500 0 0 0.2 0.2 {}
+C {capa.sym} 600 460 0 0 {name=CW3 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 430 0 0 {name=l29 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 600 490 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {pin route, 100 um} 560 500 0 0 0.2 0.2 {}

@@ -471,3 +471,51 @@ C {lab_pin.sym} 1780 2400 0 1 {name=l282 sig_type=std_logic lab=TRIMB4}
 C {lab_pin.sym} 1820 2370 0 0 {name=l283 sig_type=std_logic lab=TN4}
 C {lab_pin.sym} 1820 2400 0 0 {name=l284 sig_type=std_logic lab=VDDD}
 T {trim bit 4 gate: passes VREFP 0.95 V} 1760 2440 0 0 0.2 0.2 {}
+C {capa.sym} 0 2730 0 0 {name=CW1 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2700 0 0 {name=l285 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 0 2760 0 0 {name=l286 sig_type=std_logic lab=VSS}
+T {top-plate route to caps1, 100 um of Metal2 at 75 aF/um} -40 2770 0 0 0.2 0.2 {}
+C {capa.sym} 300 2730 0 0 {name=CW2 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 2700 0 0 {name=l287 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 300 2760 0 0 {name=l288 sig_type=std_logic lab=VSS}
+T {as CW1} 260 2770 0 0 0.2 0.2 {}
+C {capa.sym} 600 2730 0 0 {name=CW3 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 2700 0 0 {name=l289 sig_type=std_logic lab=SBP}
+C {lab_pin.sym} 600 2760 0 0 {name=l290 sig_type=std_logic lab=VSS}
+T {bottom-plate route to caps1, 100 um} 560 2770 0 0 0.2 0.2 {}
+C {capa.sym} 900 2730 0 0 {name=CW4 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2700 0 0 {name=l291 sig_type=std_logic lab=SBN}
+C {lab_pin.sym} 900 2760 0 0 {name=l292 sig_type=std_logic lab=VSS}
+T {as CW3} 860 2770 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2730 0 0 {name=CW5 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 2700 0 0 {name=l293 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 1200 2760 0 0 {name=l294 sig_type=std_logic lab=VSS}
+T {virtual-ground route to ota1, 50 um} 1160 2770 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2730 0 0 {name=CW6 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 2700 0 0 {name=l295 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 1500 2760 0 0 {name=l296 sig_type=std_logic lab=VSS}
+T {as CW5} 1460 2770 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2730 0 0 {name=CW7 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2700 0 0 {name=l297 sig_type=std_logic lab=RAP}
+C {lab_pin.sym} 1800 2760 0 0 {name=l298 sig_type=std_logic lab=VSS}
+T {DAC plate route, 50 um} 1760 2770 0 0 0.2 0.2 {}
+C {capa.sym} 2100 2730 0 0 {name=CW8 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 2700 0 0 {name=l299 sig_type=std_logic lab=RBP}
+C {lab_pin.sym} 2100 2760 0 0 {name=l300 sig_type=std_logic lab=VSS}
+T {as CW7} 2060 2770 0 0 0.2 0.2 {}
+C {capa.sym} 2400 2730 0 0 {name=CW9 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2400 2700 0 0 {name=l301 sig_type=std_logic lab=RAN}
+C {lab_pin.sym} 2400 2760 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {as CW7} 2360 2770 0 0 0.2 0.2 {}
+C {capa.sym} 2700 2730 0 0 {name=CW10 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 2700 0 0 {name=l303 sig_type=std_logic lab=RBN}
+C {lab_pin.sym} 2700 2760 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {as CW7} 2660 2770 0 0 0.2 0.2 {}
+C {capa.sym} 3000 2730 0 0 {name=CW11 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 2700 0 0 {name=l305 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 3000 2760 0 0 {name=l306 sig_type=std_logic lab=VSS}
+T {input route from the pin, 100 um} 2960 2770 0 0 0.2 0.2 {}
+C {capa.sym} 3300 2730 0 0 {name=CW12 m=1 value=7.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3300 2700 0 0 {name=l307 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 3300 2760 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {as CW11} 3260 2770 0 0 0.2 0.2 {}

@@ -74,4 +74,16 @@ XMTGP4n RBP TRIM4 TP4 VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
 XMTGP4p RBP TRIMB4 TP4 VDDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
 XMTGN4n RBN TRIM4 TN4 VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
 XMTGN4p RBN TRIMB4 TN4 VDDD sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
+CW1 TOPP VSS 7.5f m=1
+CW2 TOPN VSS 7.5f m=1
+CW3 SBP VSS 7.5f m=1
+CW4 SBN VSS 7.5f m=1
+CW5 VGP VSS 4f m=1
+CW6 VGN VSS 4f m=1
+CW7 RAP VSS 4f m=1
+CW8 RBP VSS 4f m=1
+CW9 RAN VSS 4f m=1
+CW10 RBN VSS 4f m=1
+CW11 INP VSS 7.5f m=1
+CW12 INN VSS 7.5f m=1
 .ends

@@ -60,3 +60,19 @@ C {lab_pin.sym} 1780 0 0 1 {name=l26 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 sig_type=std_logic lab=SBN}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {Cs2 bottom plates shorted in P2: 560 ohm at 0.3 V} 1760 40 0 0 0.2 0.2 {}
+C {capa.sym} 0 780 0 0 {name=CW1 m=1 value=11f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 750 0 0 {name=l29 sig_type=std_logic lab=Y1P}
+C {lab_pin.sym} 0 810 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {y1 route from int1 to int2, 150 um of Metal2 at 75 aF/um} -40 820 0 0 0.2 0.2 {}
+C {capa.sym} 300 780 0 0 {name=CW2 m=1 value=11f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 750 0 0 {name=l31 sig_type=std_logic lab=Y1N}
+C {lab_pin.sym} 300 810 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {as CW1} 260 820 0 0 0.2 0.2 {}
+C {capa.sym} 600 780 0 0 {name=CW3 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 750 0 0 {name=l33 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 600 810 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {virtual-ground route, 50 um} 560 820 0 0 0.2 0.2 {}
+C {capa.sym} 900 780 0 0 {name=CW4 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 750 0 0 {name=l35 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 900 810 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {as CW3} 860 820 0 0 0.2 0.2 {}

@@ -8,4 +8,8 @@ XMTN1 TOPN P1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMTP2 TOPP P2 VGP VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMTN2 TOPN P2 VGN VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMSH2 SBP P2 SBN VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+CW1 Y1P VSS 11f m=1
+CW2 Y1N VSS 11f m=1
+CW3 VGP VSS 4f m=1
+CW4 VGN VSS 4f m=1
 .ends

@@ -79,3 +79,19 @@ C {lab_pin.sym} 280 300 0 1 {name=l38 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 320 330 0 0 {name=l39 sig_type=std_logic lab=CBB}
 C {lab_pin.sym} 320 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {reset: clears Ci_b over >= 64 cycles, no speed need} 260 340 0 0 0.2 0.2 {}
+C {capa.sym} 0 820 0 0 {name=CW1 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 790 0 0 {name=l41 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 0 850 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {virtual-ground route to ota2, 50 um of Metal2 at 75 aF/um} -40 860 0 0 0.2 0.2 {}
+C {capa.sym} 300 820 0 0 {name=CW2 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 790 0 0 {name=l43 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 300 850 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {as CW1} 260 860 0 0 0.2 0.2 {}
+C {capa.sym} 600 820 0 0 {name=CW3 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 790 0 0 {name=l45 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 600 850 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {output route to ota2, 50 um} 560 860 0 0 0.2 0.2 {}
+C {capa.sym} 900 820 0 0 {name=CW4 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 790 0 0 {name=l47 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 900 850 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {as CW3} 860 860 0 0 0.2 0.2 {}

@@ -11,4 +11,8 @@ XMBT1 CBT MIRBE VGP VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=1
 XMBB1 CBB MIRB OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=2 m=1
 XMRA CAT RST CAB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMRB CBT RST CBB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+CW1 VGP VSS 4f m=1
+CW2 VGN VSS 4f m=1
+CW3 OUTP VSS 4f m=1
+CW4 OUTN VSS 4f m=1
 .ends

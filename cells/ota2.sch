@@ -257,3 +257,35 @@ C {lab_pin.sym} 580 1500 0 1 {name=l154 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 620 1530 0 0 {name=l155 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 620 1500 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {S4B: W=0.5u L=0.13u ng=1. P2: refresh cap onto VC (W_N)} 560 1540 0 0 0.2 0.2 {}
+C {capa.sym} 0 1830 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1800 0 0 {name=l157 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 1860 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {Miller cap bottom plate 15.3 fF (Metal5 plate 39.2 um square), sense cap bottom 1.1 fF, 50 um of output route} -40 1870 0 0 0.2 0.2 {}
+C {capa.sym} 300 1830 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 1800 0 0 {name=l159 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 300 1860 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {as CW1} 260 1870 0 0 0.2 0.2 {}
+C {capa.sym} 600 1830 0 0 {name=CW3 m=1 value=0.8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 1800 0 0 {name=l161 sig_type=std_logic lab=BA}
+C {lab_pin.sym} 600 1860 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {refresh cap bottom plate (Metal5 plate 5.25 um square)} 560 1870 0 0 0.2 0.2 {}
+C {capa.sym} 900 1830 0 0 {name=CW4 m=1 value=0.8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1800 0 0 {name=l163 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 900 1860 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {as CW3} 860 1870 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1830 0 0 {name=CW5 m=1 value=2.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 1800 0 0 {name=l165 sig_type=std_logic lab=V1A}
+C {lab_pin.sym} 1200 1860 0 0 {name=l166 sig_type=std_logic lab=VSS}
+T {stage-1 output to the output gate, 30 um} 1160 1870 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1830 0 0 {name=CW6 m=1 value=2.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 1800 0 0 {name=l167 sig_type=std_logic lab=V1B}
+C {lab_pin.sym} 1500 1860 0 0 {name=l168 sig_type=std_logic lab=VSS}
+T {as CW5} 1460 1870 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1830 0 0 {name=CW7 m=1 value=2.3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1800 0 0 {name=l169 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 1800 1860 0 0 {name=l170 sig_type=std_logic lab=VSS}
+T {tail node, 30 um} 1760 1870 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1830 0 0 {name=CW8 m=1 value=1.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1800 0 0 {name=l171 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 2100 1860 0 0 {name=l172 sig_type=std_logic lab=VSS}
+T {CMFB sense node, 20 um} 2060 1870 0 0 0.2 0.2 {}

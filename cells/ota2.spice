@@ -44,4 +44,12 @@ XS1B TB P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XS2B BB P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XS3B TB P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XS4B BB P2 VC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+CW1 OUTP VSS 20f m=1
+CW2 OUTN VSS 20f m=1
+CW3 BA VSS 0.8f m=1
+CW4 BB VSS 0.8f m=1
+CW5 V1A VSS 2.3f m=1
+CW6 V1B VSS 2.3f m=1
+CW7 VS VSS 2.3f m=1
+CW8 VC VSS 1.5f m=1
 .ends
