@@ -1,4 +1,4 @@
-* ota_offset: OTA1 and OTA2 input-referred offset (design review DR-3), one .op, signed, in mV
+* ota_offset: OTA1 and OTA2 input-referred offset and output CM error under mismatch, one .op
 *
 * One bias cell (IBIAS 10 uA pushed in by an ideal source) feeds ota1 from IB1 (10 uA) and ota2
 * from IB2 (2.5 uA), as in the modulator. Each OTA: input CM 0.20 V (VCMI), output CM 0.26 V
@@ -65,5 +65,10 @@ let ota1_offset_mv = 1000*(v(inp1)-v(inn1))
 let ota2_offset_mv = 1000*(v(inp2)-v(inn2))
 echo "ota1_offset_mv = $&ota1_offset_mv"
 echo "ota2_offset_mv = $&ota2_offset_mv"
+* output CM off VCMO, signed
+let ota1_cm_err_mv = 1000*(0.5*(v(outp1)+v(outn1)) - v(vcmo))
+let ota2_cm_err_mv = 1000*(0.5*(v(outp2)+v(outn2)) - v(vcmo))
+echo "ota1_cm_err_mv = $&ota1_cm_err_mv"
+echo "ota2_cm_err_mv = $&ota2_cm_err_mv"
 .endc
 .end

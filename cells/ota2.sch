@@ -163,18 +163,18 @@ C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CCB w=38u l=38u m=1 model=cap_cmim 
 C {lab_pin.sym} 300 870 0 0 {name=l95 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 300 930 0 0 {name=l96 sig_type=std_logic lab=OUTN}
 T {CCB: 38ux38u um MIM. as CCA} 260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MC1 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MC1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l97 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 580 900 0 1 {name=l98 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 620 870 0 0 {name=l99 sig_type=std_logic lab=VSC}
 C {lab_pin.sym} 620 900 0 0 {name=l100 sig_type=std_logic lab=VSC}
-T {MC1: W=5u L=0.5u ng=2. CMFB pair, gate on the SC node VC (about VCMO)} 560 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MC2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MC1: W=10u L=1u ng=2. CMFB pair, gate on the SC node VC (about VCMO); 4x the area of 5u/0.5u halves its Vth mismatch, which sets the output CM error} 560 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MC2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l101 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 880 900 0 1 {name=l102 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 920 870 0 0 {name=l103 sig_type=std_logic lab=VSC}
 C {lab_pin.sym} 920 900 0 0 {name=l104 sig_type=std_logic lab=VSC}
-T {MC2: W=5u L=0.5u ng=2. CMFB pair, reference gate VCMO} 860 940 0 0 0.2 0.2 {}
+T {MC2: W=10u L=1u ng=2. CMFB pair, reference gate VCMO; sized as MC1} 860 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MND l=4u w=4.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l105 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1180 900 0 1 {name=l106 sig_type=std_logic lab=VCMG}
@@ -193,14 +193,14 @@ C {lab_pin.sym} 1780 900 0 1 {name=l114 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 1820 930 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {MND2: W=4.375u L=4u ng=1. dummy diode as MND: keeps the pair symmetric} 1760 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CAA w=5.75u l=5.75u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CAA w=8.1u l=8.1u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 870 0 0 {name=l117 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 930 0 0 {name=l118 sig_type=std_logic lab=OUTP}
-T {CAA: 5.75ux5.75u um MIM. CM sense cap, top plate on VC (keeps VC parasitics low)} 2060 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CAB w=5.75u l=5.75u m=1 model=cap_cmim spiceprefix=X}
+T {CAA: 8.1ux8.1u MIM, about 0.1 pF. CM sense cap, top plate on VC; twice the gate capacitance of MC1 keeps the sense divider near 0.8} 2060 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CAB w=8.1u l=8.1u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l119 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 0 1230 0 0 {name=l120 sig_type=std_logic lab=OUTN}
-T {CAB: 5.75ux5.75u um MIM. as CAA} -40 1240 0 0 0.2 0.2 {}
+T {CAB: 8.1ux8.1u MIM. as CAA} -40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CBA w=4.05u l=4.05u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 0 {name=l121 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 300 1230 0 0 {name=l122 sig_type=std_logic lab=BA}

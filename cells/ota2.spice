@@ -27,13 +27,13 @@ XRZA ZA V1A VSS rppd w=1e-6 l=10e-6 m=1 b=0
 XRZB ZB V1B VSS rppd w=1e-6 l=10e-6 m=1 b=0
 XCCA ZA OUTP cap_cmim w=38u l=38u m=1
 XCCB ZB OUTN cap_cmim w=38u l=38u m=1
-XMC1 VCMG VC VSC VSC sg13_lv_pmos w=5u l=0.5u ng=2 m=1
-XMC2 DC2 VCMO VSC VSC sg13_lv_pmos w=5u l=0.5u ng=2 m=1
+XMC1 VCMG VC VSC VSC sg13_lv_pmos w=10u l=1u ng=2 m=1
+XMC2 DC2 VCMO VSC VSC sg13_lv_pmos w=10u l=1u ng=2 m=1
 XMND XD VCMG VSS VSS sg13_lv_nmos w=4.375u l=4u ng=1 m=1
 XM5D VCMG VBC XD VSS sg13_lv_nmos w=4.3077u l=0.5u ng=1 m=1
 XMND2 DC2 DC2 VSS VSS sg13_lv_nmos w=4.375u l=4u ng=1 m=1
-XCAA VC OUTP cap_cmim w=5.75u l=5.75u m=1
-XCAB VC OUTN cap_cmim w=5.75u l=5.75u m=1
+XCAA VC OUTP cap_cmim w=8.1u l=8.1u m=1
+XCAB VC OUTN cap_cmim w=8.1u l=8.1u m=1
 XCBA TA BA cap_cmim w=4.05u l=4.05u m=1
 XCBB TB BB cap_cmim w=4.05u l=4.05u m=1
 XS1A TA P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
