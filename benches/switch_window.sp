@@ -22,7 +22,7 @@ Vmvg mvg 0 0.20
 Vmct mct mvg 1m
 Vmo  mo 0 0.38
 Vmcb mcb mo 1m
-Xmir mvg mvgn mop mo mct mcb mcbt mcbb vddd 0 0 0 mirror1
+Xmir mvg mvgn mop mo mct mcb mcbt mcbb vddd 0 vddd 0 0 0 mirror1
 Rm1 mvgn 0 1g
 Rm2 mop 0 1g
 Rm3 mcbt 0 1g

@@ -1,0 +1,34 @@
+* int1 bench drive
+* Needs .param tclk, nrst (RST_N rises in P2 of cycle nrst-1) and nclk (CLK stays low from the
+* fall of cycle nclk on, so P2 holds).
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* references through 10 ohm
+Vcmi vcmi_s 0 0.20
+Rcmi vcmi_s vcmi 10
+Vcmo vcmo_s 0 0.26
+Rcmo vcmo_s vcmo 10
+Vrp vrefp_s 0 0.95
+Rrp vrefp_s vrefp 10
+Vrn vrefn_s 0 0.15
+Rrn vrefn_s vrefn 10
+
+* bias current with 1 Mohm in parallel
+Iib 0 ibias 10u
+Rib ibias 0 1Meg
+Cib ibias 0 1p
+Xbias ibias ib1 ib2 vdda 0 bias
+
+* clock and reset through 50 ohm
+Vck ckp 0 PULSE(0 1 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
+Vcg ckg 0 PWL(0 {vddd} {(nclk+0.75)*tclk} {vddd} {(nclk+0.75)*tclk+0.2n} 0)
+Bck ck_s 0 V = v(ckp)*v(ckg)
+Rck ck_s clk 50
+Vrst rst_s 0 PWL(0 0 {(nrst-0.4)*tclk} 0 {(nrst-0.4)*tclk+0.2n} {vddd})
+Rrst rst_s rst_n 50
+Xclk clk rst_n p1 p1e p1s p1x p2 p2d chop mira mirb mirae mirbe latch rst vddd 0 clkgen
+
+* defined start: the SC CMFB sense nodes at VCMO
+.ic v(xint1.xota.vc)=0.26 v(xint2.xota.vc)=0.26
+.options rshunt=1e12

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Whole-modulator runs on chopped DC inputs"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.dsp import demodulate, sinc2_last, worst_dc_error_pct_fs  # noqa: E402
+
+T = 195.3125e-9
+RESET_CYCLES = 16
+WINDOW = 255
+INPUTS = {"pos": 0.5, "neg": -0.5}
+PER_RUN = ["analog_power_mw", "ibias_ua", "y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs",
+           "y2_peak_fs"]
+VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ACCOUNT = re.compile(r"^(Accepted timepoints|Rejected timepoints|Transient iterations)\s*=\s*(\d+)")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+
+
+def deck(xfs):
+    """Signed-off header and netlist, then the bench body for input xfs (in FS)."""
+    text = (ROOT / "benches" / "dsm_tt.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    for old, new in ((".param tclk=195.3125n xfs=0.5 nrst=16",
+                      f".param tclk=195.3125n xfs={xfs} nrst={RESET_CYCLES}"),
+                     (".csparam tclk=195.3125n nrst=16",
+                      f".csparam tclk=195.3125n nrst={RESET_CYCLES}")):
+        if old not in body:
+            raise SystemExit(f"dsm_tt.sp: the line '{old}' was not found")
+        body = body.replace(old, new)
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", body])
+
+
+def read_bits(path, vddd):
+    """OUT and CHOP after reset, one row a cycle (columns t, OUT, t, CHOP)."""
+    a = np.loadtxt(path)
+    t, out, chop = a[:, 0], a[:, 1], a[:, 3]
+    for name, v in (("OUT", out), ("CHOP", chop)):
+        mid = np.abs(v - vddd / 2) < 0.3 * vddd
+        if np.any(mid):
+            raise SystemExit(f"{path}: {name} is not at a logic level at t = {t[mid][0]:.4g} s")
+    keep = t > RESET_CYCLES * T
+    return (out[keep] > vddd / 2).astype(int), (chop[keep] > vddd / 2).astype(int)
+
+
+def read_log(log):
+    """Figures and accounting lines of one run's log; stops at the first error line."""
+    found, account = {}, {}
+    for line in log.read_text(errors="replace").splitlines():
+        if ERROR.search(line):
+            raise SystemExit(f"{log}: {line.strip()}")
+        m = VALUE.match(line)
+        if m:
+            found[m.group(1)] = float(m.group(2))
+        m = ACCOUNT.match(line.strip())
+        if m:
+            account[m.group(1)] = int(m.group(2))
+    missing = [f for f in PER_RUN if f not in found]
+    if missing or len(account) < 3:
+        raise SystemExit(f"{log}: no value for {', '.join(missing) or 'the run accounting'}")
+    return found, account
+
+
+def run_both():
+    """Both inputs side by side, one ngspice thread and one folder each."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    jobs = {}
+    for tag, xfs in INPUTS.items():
+        folder = run_dir / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck(xfs))
+        log = open(folder / "run.log", "w")
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+        jobs[proc.pid] = (tag, proc, log, time.time())
+        print(f"started the {tag} run (x = {xfs:+.2f} FS) in {folder}", flush=True)
+
+    cpu = {}
+    while jobs:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in jobs:
+            continue
+        tag, proc, log, start = jobs.pop(pid)
+        log.close()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        cpu[tag] = usage.ru_utime + usage.ru_stime
+        print(f"{tag} run done: {cpu[tag]:.0f} s of CPU, {time.time() - start:.0f} s of wall time",
+              flush=True)
+        if proc.returncode != 0:
+            raise SystemExit(f"the {tag} run exited with {proc.returncode}")
+
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    cycles = RESET_CYCLES + 258
+    results = {}
+    for tag, xfs in INPUTS.items():
+        found, account = read_log(run_dir / tag / "run.log")
+        out, chop = read_bits(run_dir / tag / "bits.txt", vddd)
+        if len(out) < WINDOW:
+            raise SystemExit(f"{tag}: {len(out)} cycles after reset, {WINDOW} needed")
+        found["dc_fs"] = float(sinc2_last(demodulate(out[:WINDOW], chop[:WINDOW])))
+        found["cpu_s"] = cpu[tag]
+        found["points_per_cycle"] = account["Accepted timepoints"] / cycles
+        found["rejected_pct"] = 100 * account["Rejected timepoints"] / max(
+            1, account["Accepted timepoints"] + account["Rejected timepoints"])
+        found["iterations_per_point"] = account["Transient iterations"] / max(
+            1, account["Accepted timepoints"])
+        results[tag] = found
+    return results
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "dsm_tt"
+    if mode not in ("dsm_tt", "agree"):
+        raise SystemExit(f"unknown mode {mode}: dsm_tt or agree")
+    runs = run_both()
+    measured = [runs[tag]["dc_fs"] for tag in INPUTS]
+    for tag in INPUTS:
+        print(f"dc_{tag}_fs = {runs[tag]['dc_fs']:.5f}")
+    print(f"dc_error_pct_fs = {worst_dc_error_pct_fs(measured, list(INPUTS.values())):.4f}")
+    if mode == "dsm_tt":
+        power = np.mean([runs[tag]["analog_power_mw"] for tag in INPUTS])
+        print(f"analog_power_mw = {power:.4f}")
+        print(f"ibias_ua = {runs['pos']['ibias_ua']:.4g}")
+    for tag in INPUTS:
+        for name in ("y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs", "y2_peak_fs", "cpu_s",
+                     "points_per_cycle", "rejected_pct", "iterations_per_point"):
+            print(f"{name}_{tag} = {runs[tag][name]:.5g}")
+
+
+if __name__ == "__main__":
+    main()
