@@ -49,5 +49,13 @@ signoff:
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
+# Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators.
+# Magic crashes when HOME is unset, so it gets HOME even if empty.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+
 clean:
 	rm -rf build
