@@ -29,7 +29,7 @@ demo:
 
 # pytest, the generated netlists against their schematics, then the whole sign-off (only a
 # last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is pending).
-test: pytest netlist-check signoff pending
+test: pytest netlist-check layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -43,6 +43,8 @@ netlist-check:
 
 signoff:
 	@mkdir -p build
+	signoff run signoff/int1.toml 2>&1 | tee build/signoff-int1.log
+	@tail -n 1 build/signoff-int1.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off of int1 failed"; exit 1; }
 	signoff run signoff/dsm.toml 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "sign-off failed"; exit 1; }
 

@@ -286,13 +286,14 @@ C {lab_pin.sym} 1695 -440 0 0 {name=l45 sig_type=std_logic lab=IB}
 N 1760 -410 1760 -370 {lab=VSC}
 N 1500 -370 1980 -370 {lab=VSC}
 C {lab_wire.sym} 1760 -370 0 0 {name=l46 sig_type=std_logic lab=VSC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -300 0 0 {name=MC1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W=20u L=0.5u ng=2. CMFB pair,
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -300 0 0 {name=MC1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=40u L=0.5u ng=4. CMFB pair,
 gate on the SC node VC (about
-VCMO)} 1510 -262 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 1 {name=MC2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W=20u L=0.5u ng=2. CMFB pair,
-reference gate VCMO} 1810 -262 0 0 0.18 0.18 {}
+VCMO); twice 20u/0.5u: its gm sets
+the output CM error under mismatch} 1510 -262 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 1 {name=MC2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=40u L=0.5u ng=4. CMFB pair,
+reference gate VCMO; as MC1} 1810 -262 0 0 0.18 0.18 {}
 N 1500 -330 1500 -370 {lab=VSC}
 N 1500 -300 1530 -300 {lab=VSC}
 N 1530 -300 1530 -370 {lab=VSC}

@@ -27,8 +27,8 @@ XCCB ZB OUTN cap_cmim w=50u l=50u m=1
 XM7B OUTN IB VDDA VDDA sg13_lv_pmos w=180u l=1u ng=18 m=1
 XM6B OUTN V1B VSS VSS sg13_lv_nmos w=112u l=1u ng=14 m=1
 XMCT VSC IB VDDA VDDA sg13_lv_pmos w=17.5u l=1u ng=2 m=1
-XMC1 VCMG VC VSC VSC sg13_lv_pmos w=20u l=0.5u ng=2 m=1
-XMC2 DC2 VCMO VSC VSC sg13_lv_pmos w=20u l=0.5u ng=2 m=1
+XMC1 VCMG VC VSC VSC sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+XMC2 DC2 VCMO VSC VSC sg13_lv_pmos w=40u l=0.5u ng=4 m=1
 XM5D VCMG VBC XD VSS sg13_lv_nmos w=8.6154u l=0.5u ng=1 m=1
 XMND XD VCMG VSS VSS sg13_lv_nmos w=8.75u l=1u ng=1 m=1
 XMND2 DC2 DC2 VSS VSS sg13_lv_nmos w=8.75u l=1u ng=1 m=1

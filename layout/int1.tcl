@@ -365,7 +365,9 @@ set top [row $xc [expr {$top + 2.2}] {VSS V1A V1B VBC XA XB VBN XR VCMG XD} [lis
 set top [row $xc [expr {$top + 2.2}] {VSS V1A V1B D1A D1B VCMG VC VSC DC2 VCMO} [list \
     [list D1A [list "$p 8 0.5 1 D1A D1A D1A" "$p 8 0.5 8 VSS V1A D1A" "$p 8 0.5 1 D1A D1A D1A"]] \
     [list VSC [list "$p 10 0.5 1 VSC VSC VSC" "$p 10 0.5 1 VC VCMG VSC" "$p 10 0.5 1 VCMO DC2 VSC" \
-        "$p 10 0.5 1 VCMO DC2 VSC e" "$p 10 0.5 1 VC VCMG VSC e" "$p 10 0.5 1 VSC VSC VSC e"]] \
+        "$p 10 0.5 1 VCMO DC2 VSC" "$p 10 0.5 1 VC VCMG VSC" "$p 10 0.5 1 VC VCMG VSC e" \
+        "$p 10 0.5 1 VCMO DC2 VSC e" "$p 10 0.5 1 VCMO DC2 VSC e" "$p 10 0.5 1 VC VCMG VSC e" \
+        "$p 10 0.5 1 VSC VSC VSC e"]] \
     [list D1B [list "$p 8 0.5 1 D1B D1B D1B e" "$p 8 0.5 8 VSS V1B D1B e" "$p 8 0.5 1 D1B D1B D1B e"]]]]
 
 # Interleave the input pair ABBA in two-finger units, in its own well at VS
