@@ -37,20 +37,20 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 let tz = nrst * tclk - 5n
 let tend = (nrst + 2) * tclk
 let ty = tend - 5n
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran z16 find y at=$&tz
 meas tran y16 find y at=$&ty
 alterparam dv=-1
 reset
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran zm find y at=$&tz
 meas tran ym find y at=$&ty
 alterparam dv=1
 alterparam t4=0
 reset
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran z0 find y at=$&tz
 meas tran y0 find y at=$&ty
@@ -60,7 +60,7 @@ alterparam t2=1
 alterparam t1=1
 alterparam t0=1
 reset
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran z31 find y at=$&tz
 meas tran y31 find y at=$&ty

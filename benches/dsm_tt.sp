@@ -43,16 +43,19 @@ Rrst rst_s rst_n 50
 
 Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out chop dsm
 
-* defined start: SC CMFB sense nodes at VCMO (they have no DC path)
+* defined start (uic): SC CMFB sense nodes at VCMO (they have no DC path), the OTAs at their
+* operating point
 .ic v(xdut.xint1.xota.vc)=0.26 v(xdut.xint2.xota.vc)=0.26
-.options rshunt=1e12 acct
+.ic v(xdut.y1p)=0.26 v(xdut.y1n)=0.26 v(xdut.y2p)=0.26 v(xdut.y2n)=0.26
+.ic v(xdut.xint1.vgp)=0.2 v(xdut.xint1.vgn)=0.2 v(xdut.xint2.vgp)=0.2 v(xdut.xint2.vgn)=0.2
+.options acct
 .save v(out) v(chop) i(vdda) i(vibm) v(ibias) v(vdda) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 .control
 let tw0 = nrst*tclk
 let tw1 = tw0 + 258*tclk
 let tstop = tw1 + 0.2*tclk
-tran 195.3125n $&tstop 0.146484375u
+tran 195.3125n $&tstop 0.146484375u uic
 rusage all
 meas tran ivdda avg i(vdda) from=$&tw0 to=$&tw1
 meas tran iib avg i(vibm) from=$&tw0 to=$&tw1

@@ -29,7 +29,7 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 
 .control
 let tend = (nrst + 6) * tclk
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 0.5n uic
 let vh = v(vddd)[0]/2
 meas tran trel when v(rst)=$&vh fall=1
 let release_cycle = floor(trel/tclk)
@@ -44,7 +44,7 @@ while k < 6
 end
 alterparam xs=-1
 reset
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 let k = 0
 let yb = vector(6)

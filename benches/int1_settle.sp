@@ -25,7 +25,7 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 .options maxord=2
 
 .control
-tran 0.05n 3.2u 0 0.2n
+tran 0.05n 3.2u 0 0.2n uic
 let vh = v(vddd)[0]/2
 let y1 = v(y1p) - v(y1n)
 
