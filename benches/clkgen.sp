@@ -1,430 +1,340 @@
-clkgen bench: non-overlap, P1E lead, P2D delay, CHOP/MIR/LATCH sequence after reset
-* Phase generator of dsm alone: CLK 5.12 MHz 50 % (0.2 ns edges, first rise at 20 ns), RST_N low
-* for the first 2.6 cycles then high (the modulator holds it low >= 64 cycles; the phases and
-* the reset state are the same from the second cycle on), 12 cycles in all.
-* Loads as the brief of the block gives them: P1 P1E P1S P1X P2 2 pF, P1B P1EB P2B 1 pF (assumed),
-* P2D P2DB 0.3 pF, MIRA MIRB 1 pF, LATCH CHOP CHOPB 50 fF, RST 1 pF (assumed).
-* Cycle n starts at the CLK rise t_n = 20 ns + n T. All crossings at VDDD/2, found on the saved
-* points and interpolated linearly (no meas: its lines would print as figures).
-* nonoverlap_ns: min over cycles of P2 rise - P1 fall and of P1 rise (next cycle) - P2 fall.
-* p1e_lead_ns: min over cycles of P1 fall - P1E fall. p2d_delay_ns: min over cycles of P2D rise -
-*   P2 rise.
-* chop_ok: 1 if CHOP = 0 in every reset cycle (RST high at mid P1) and in the first cycle after it,
-*   CHOP toggles from each cycle to the next after reset, and CHOP has the same value at the P1
-*   rise and at the P2 fall of each cycle (its edge lies in the P2-to-P1 gap).
-* mir_ok: 1 if MIRB = MIR and MIRA = not MIR at the P2 rise and at the next P1 fall of each
-*   cycle, MIR = CHOP of that cycle (MIRB low, MIRA high during reset), MIRA and MIRB never both
-*   above VDDD/2, and at each toggle the break-before-make gap (falling pin to rising pin) is
-*   <= 1 ns and the rising pin is above VDDD/2 before P2 rises.
-* latch_ok: 1 if LATCH stays low while RST is high, and after reset rises after P1 falls and is
-*   low again before P1 rises in each cycle (and P2D falls no later than 0.2 ns after P2).
-* period_ns: CHOP rise to the next CHOP rise after reset (2 T expected).
+clkgen testbench
+.param tper=195.3125n tc0=20n trel={20n+1.71*195.3125n}
+.csparam tper=195.3125n tc0=20n trel={20n+1.71*195.3125n} ncyc=10
 
-.param tper = 195.3125n
+* Run at the whole modulator's tolerance to keep the bench short. At reltol=1e-4 the P2D delay
+* moves by up to 0.2 ns and the other figures by less than 0.05 ns.
+.options reltol=1e-3
+
+* drive CLK through 50 ohm and release RST_N in the P2 phase of cycle 1
 VD vddd 0 {vddd}
-VS vss 0 0
-VCK clk 0 pulse(0 {vddd} 20n 0.2n 0.2n {tper/2-0.2n} {tper})
-VRST rst_n 0 pwl(0 0 {20n+2.6*tper} 0 {20n+2.6*tper+1n} {vddd})
-* defined start: the output pins are set near their reset-state values for the operating point
-* (without it the operating point fails at ss -20 C: every stepping method gives up)
-.nodeset v(p1)=0 v(p1e)=0 v(p1s)=0 v(p1x)=0 v(p2)={vddd} v(p2d)={vddd} v(p1b)={vddd} v(p2b)=0
-.nodeset v(mira)={vddd} v(mirb)=0 v(latch)=0 v(rst)={vddd} v(chop)=0
-XDUT clk rst_n p1 p1b p1e p1eb p1s p1x p2 p2b p2d p2db chop chopb mira mirb latch rst vddd vss clkgen
-C1 p1 0 2p
-C2 p1e 0 2p
-C3 p1s 0 2p
-C4 p1x 0 2p
-C5 p2 0 2p
-C6 p1b 0 1p
-C7 p1eb 0 1p
-C8 p2b 0 1p
-C9 p2d 0 0.3p
-C10 p2db 0 0.3p
-C11 mira 0 1p
-C12 mirb 0 1p
-C13 latch 0 50f
-C14 chop 0 50f
-C15 chopb 0 50f
-C16 rst 0 1p
-.save v(p1) v(p1e) v(p2) v(p2d) v(chop) v(mira) v(mirb) v(latch) v(rst) v(vddd)
+VCK clk_s 0 pulse(0 {vddd} {tc0} 0.2n 0.2n {tper/2-0.2n} {tper})
+RCK clk_s clk 50
+VRS rst_s 0 pwl(0 0 {trel} 0 {trel+0.2n} {vddd})
+RRS rst_s rst_n 50
+
+* hold the switch nodes at the virtual-ground, OTA-output and input levels
+VCM vcm_s 0 0.20
+RCM vcm_s vcm 10
+VY vy_s 0 0.26
+RY vy_s vy 10
+VIN vin_s 0 0.25
+RIN vin_s vin 10
+
+XDUT clk rst_n p1 p1e p1s p1x p2 p2d chop mira mirb mirae mirbe latch rst vddd 0 clkgen
+
+* load P1 with front1 gates, front2 and adder sampling switches and OTA CMFB switches
+XL1 0 p1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+XL2 vddd p1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 m=2
+XL3 vy p1 vy 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=2
+XL4 vy p1 vy 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+XL5 vy p1 vy 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=2
+XL6 vy p1 vy 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
+
+* load P1E with the top-plate switches of front1 and front2
+XL7 vcm p1e vcm 0 sg13_lv_nmos w=16u l=0.13u ng=2 m=2
+XL8 vcm p1e vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=2
+
+* load P1S and P1X with the input chopper and sampling switches of front1
+XL9 vin p1s vin 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=2
+XL10 vin p1x vin 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=2
+
+* load P2 with the front1 and front2 transfer, adder reset and OTA CMFB switches
+XL11 vcm p2 vcm 0 sg13_lv_nmos w=32u l=0.13u ng=4 m=3
+XL12 vcm p2 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=3
+XL13 vcm p2 vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+XL14 vy p2 vy 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8
+
+* load P2D with the DAC gates of front1
+XL15 0 p2d 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+XL16 vddd p2d vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=2
+
+* load MIRA and MIRB with the output-side mirror switches of mirror1 and mirror2
+XL17 vy mira vy 0 sg13_lv_nmos w=80u l=0.13u ng=10 m=2
+XL18 vy mira vy 0 sg13_lv_nmos w=20u l=0.13u ng=2 m=2
+XL19 vy mirb vy 0 sg13_lv_nmos w=80u l=0.13u ng=10 m=2
+XL20 vy mirb vy 0 sg13_lv_nmos w=20u l=0.13u ng=2 m=2
+
+* load MIRAE and MIRBE with the virtual-ground-side mirror switches
+XL21 vcm mirae vcm 0 sg13_lv_nmos w=32u l=0.13u ng=4 m=2
+XL22 vcm mirae vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=2
+XL23 vcm mirbe vcm 0 sg13_lv_nmos w=32u l=0.13u ng=4 m=2
+XL24 vcm mirbe vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=2
+
+* load RST with the Ci reset switches of mirror1 and mirror2
+XL25 vcm rst vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=2
+XL26 vcm rst vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+
+* load LATCH with the comparator clock gate and CHOP with its choppers and chop inverter
+XL27 0 latch 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XL28 vddd latch vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XL29 vcm chop vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+XL30 0 chop 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=3
+XL31 vddd chop vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XL32 vddd chop vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2
+
+.save v(vddd) i(vd) v(p1) v(p1e) v(p1s) v(p1x) v(p2) v(p2d) v(chop) v(mira) v(mirb) v(mirae) v(mirbe)
+.save v(latch) v(rst)
 
 .control
 set noaskquit
-tran 0.1n 2.4u
+let tstop = tc0 + ncyc*tper + 12n
+tran 10n $&tstop
+
+* find every threshold crossing, interpolated between saved points
 let vh = v(vddd)[0]/2
-set vhs = "$&vh"
 let n = length(time)
-let idx = vector(n)
+let nm = n - 1
+let nm2 = n - 2
+let ta = time[0,$&nm2]
+let tb = time[1,$&nm]
+let idx = vector(nm)
+let idy = vector(n)
+foreach s p1 p1e p1s p1x p2 p2d chop mira mirb mirae mirbe latch rst
+  let xa = v($s)[0,$&nm2]
+  let xb = v($s)[1,$&nm]
+  let cx_$s = ta + (vh - xa)*(tb - ta)/(xb - xa + 1e-30)
+  let up_$s = (xa le vh)*(xb gt vh)
+  let dn_$s = (xa ge vh)*(xb lt vh)
+  let up_$s[$&nm2] = 1
+  let dn_$s[$&nm2] = 1
+  let cx_$s[$&nm2] = 1
+end
+
+* check cycle by cycle, where cycle k starts at the CLK rise tc0 + k tper
 let gapmin = 1
+let gapmax = 0
 let leadmin = 1
 let p2dmin = 1
+let mirelead = 1
+let ntog = 0
 let chopok = 1
 let mirok = 1
 let latok = 1
+let rstok = 1
+let p2dok = 1
 let cprev = 0
-let first = 1
-let chr1 = 0
-let chr2 = 0
-let bothhi = vecmax((v(mira) gt $vhs)*(v(mirb) gt $vhs))
-if bothhi gt 0
-  let mirok = 0
-end
+let rprev = 1
+let trf = vecmin(idx + (1 - dn_rst*(tb gt tc0))*1e9)
+let trf = cx_rst[trf]
 let k = 0
-while k lt 10
-let tck = 20n + k*195.3125n
-let tckf = tck + 97.65625n
-let tckn = tck + 195.3125n
-let sg = v(p1)
-let s = (sg gt $vhs) * (time gt tck)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p1r = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p1)
-let s = (sg lt $vhs) * (time gt tckf)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p1f = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p1e)
-let s = (sg lt $vhs) * (time gt tckf)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p1ef = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p2)
-let s = (sg gt $vhs) * (time gt tckf)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p2r = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p2d)
-let s = (sg gt $vhs) * (time gt tckf)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p2dr = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p2)
-let s = (sg lt $vhs) * (time gt tckn)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p2f = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p2d)
-let s = (sg lt $vhs) * (time gt tckn)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p2df = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(p1)
-let s = (sg gt $vhs) * (time gt tckn)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let p1rn = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let g1 = p2r - p1f
-let g2 = p1rn - p2f
-if g1 lt gapmin
-  let gapmin = g1
-end
-if g2 lt gapmin
-  let gapmin = g2
-end
-let ld = p1f - p1ef
-if ld lt leadmin
-  let leadmin = ld
-end
-let dd = p2dr - p2r
-if dd lt p2dmin
-  let p2dmin = dd
-end
-if (p2df gt (p2f + 0.2n))
-  let latok = 0
-end
-let i1 = vecmin(idx + (time lt tck + 48.8n)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let inrst = v(rst)[$i1s] gt $vhs
-let i1 = vecmin(idx + (time lt p1r)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let cp1 = v(chop)[$i1s] gt $vhs
-let i1 = vecmin(idx + (time lt p2f - 0.1n)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let cp2 = v(chop)[$i1s] gt $vhs
-let i1 = vecmin(idx + (time lt p2r)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let mb1 = v(mirb)[$i1s] gt $vhs
-let i1 = vecmin(idx + (time lt p2r)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let ma1 = v(mira)[$i1s] gt $vhs
-let i1 = vecmin(idx + (time lt p1f + 195.3125n - 0.5n)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let mb2 = v(mirb)[$i1s] gt $vhs
-let i1 = vecmin(idx + (time lt p1f + 195.3125n - 0.5n)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-set i1s = "$&i1"
-let ma2 = v(mira)[$i1s] gt $vhs
-if (cp1 ne cp2)
-  let chopok = 0
-end
-if ((mb1 ne cp1) or (mb2 ne cp1) or (ma1 eq mb1) or (ma2 eq mb2))
-  let mirok = 0
-end
-if inrst gt 0
-  if cp1 gt 0
+while k lt ncyc
+  let tck = tc0 + k*tper
+  let tf = tck + tper/2
+  let tn = tck + tper
+
+  * find the edges of this cycle
+  let i = vecmin(idx + (1 - dn_p2*(tb gt tck - 20n))*1e9)
+  let p2f0 = cx_p2[i]
+  let i = vecmin(idx + (1 - up_p1e*(tb gt tck))*1e9)
+  let p1er = cx_p1e[i]
+  let i = vecmin(idx + (1 - up_p1*(tb gt tck))*1e9)
+  let p1r = cx_p1[i]
+  let i = vecmin(idx + (1 - dn_p1e*(tb gt tf))*1e9)
+  let p1ef = cx_p1e[i]
+  let i = vecmin(idx + (1 - dn_p1*(tb gt tf))*1e9)
+  let p1f = cx_p1[i]
+  let i = vecmin(idx + (1 - up_p2*(tb gt tf))*1e9)
+  let p2r = cx_p2[i]
+  let i = vecmin(idx + (1 - up_p2d*(tb gt p2r))*1e9)
+  let p2dr = cx_p2d[i]
+  let i = vecmin(idx + (1 - dn_p2*(tb gt tn - 20n))*1e9)
+  let p2f1 = cx_p2[i]
+  let i = vecmin(idx + (1 - dn_p2d*(tb gt tn - 20n))*1e9)
+  let p2df = cx_p2d[i]
+  let i = vecmin(idx + (1 - up_p1e*(tb gt tn))*1e9)
+  let p1ern = cx_p1e[i]
+
+  * read the levels at mid P1, at the P1 rise and just before the P2 fall
+  let j = vecmin(idy + (time lt tck + tper/4)*1e9)
+  let inrst = v(rst)[j] gt vh
+  let sel_s = v(p1s)[j] gt vh
+  let sel_x = v(p1x)[j] gt vh
+  let j = vecmin(idy + (time lt p1r)*1e9)
+  let cp1 = v(chop)[j] gt vh
+  let j = vecmin(idy + (time lt p2f1 - 0.1n)*1e9)
+  let cp2 = v(chop)[j] gt vh
+
+  * find the edges of the sampling phase of this cycle
+  if sel_x gt 0
+    let i = vecmin(idx + (1 - up_p1x*(tb gt tck))*1e9)
+    let psr = cx_p1x[i]
+    let i = vecmin(idx + (1 - dn_p1x*(tb gt tf))*1e9)
+    let psf = cx_p1x[i]
+  else
+    let i = vecmin(idx + (1 - up_p1s*(tb gt tck))*1e9)
+    let psr = cx_p1s[i]
+    let i = vecmin(idx + (1 - dn_p1s*(tb gt tf))*1e9)
+    let psf = cx_p1s[i]
+  end
+
+  * measure the non-overlap of P2 with P1, P1E, P1S and P1X
+  let lastf = p1f
+  if psf gt lastf
+    let lastf = psf
+  end
+  if p1ef gt lastf
+    let lastf = p1ef
+  end
+  let firstr = p1er
+  if p1r lt firstr
+    let firstr = p1r
+  end
+  if psr lt firstr
+    let firstr = psr
+  end
+  let g1 = p2r - lastf
+  let g2 = firstr - p2f0
+  if g1 lt gapmin
+    let gapmin = g1
+  end
+  if g2 lt gapmin
+    let gapmin = g2
+  end
+  if g1 gt gapmax
+    let gapmax = g1
+  end
+  if g2 gt gapmax
+    let gapmax = g2
+  end
+
+  * measure the P1E lead over P1, P1S and P1X and the P2D window
+  let ld = p1f - p1ef
+  if psf - p1ef lt ld
+    let ld = psf - p1ef
+  end
+  if ld lt leadmin
+    let leadmin = ld
+  end
+  let dd = p2dr - p2r
+  if dd lt p2dmin
+    let p2dmin = dd
+  end
+  if (dd lt 4n) or (dd gt 8n) or (p2df gt p2f1 + 0.2n)
+    let p2dok = 0
+  end
+
+  * check CHOP, 0 in reset and one cycle after, then toggling with edges outside P1 and P2
+  if (cp1 ne cp2) or (sel_s eq sel_x) or (sel_x ne cp1)
     let chopok = 0
   end
-  let first = 1
-else
-  if first gt 0
+  if (inrst gt 0) or (rprev gt 0)
     if cp1 gt 0
       let chopok = 0
+      let rstok = 0
     end
-    let first = 0
   else
     if cp1 eq cprev
       let chopok = 0
     end
   end
-  let sg = v(latch)
-  let s = (sg gt $vhs) * (time gt tckf)
-  let i1 = vecmin(idx + (1 - s)*1e9)
-  if i1 gt n - 1
-    let i1 = n - 1
+
+  * check the mirror state over P2 and the next P1, then the break at this P1 fall
+  let j = vecmin(idy + (time lt p2r)*1e9)
+  let m1 = (v(mirb)[j] gt vh) + (v(mirbe)[j] gt vh) - (v(mira)[j] gt vh) - (v(mirae)[j] gt vh)
+  let j = vecmin(idy + (time lt tn + tper/2)*1e9)
+  if j gt nm
+    let j = nm
   end
-  if i1 lt 1
-    let i1 = 1
+  let m2 = (v(mirb)[j] gt vh) + (v(mirbe)[j] gt vh) - (v(mira)[j] gt vh) - (v(mirae)[j] gt vh)
+  if (m1 ne 4*cp1 - 2) or (m2 ne 4*cp1 - 2)
+    let mirok = 0
   end
-  let i0 = i1 - 1
-  set i1s = "$&i1"
-  set i0s = "$&i0"
-  let lr = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-    let sg = v(latch)
-  let s = (sg lt $vhs) * (time gt lr)
-  let i1 = vecmin(idx + (1 - s)*1e9)
-  if i1 gt n - 1
-    let i1 = n - 1
-  end
-  if i1 lt 1
-    let i1 = 1
-  end
-  let i0 = i1 - 1
-  set i1s = "$&i1"
-  set i0s = "$&i0"
-  let lf = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-    if ((lr lt p1f) or (lf gt p1rn))
-    let latok = 0
-  end
-  let sg = v(mira)
-  let s = (sg lt $vhs) * (time gt p1f)
-  let i1 = vecmin(idx + (1 - s)*1e9)
-  if i1 gt n - 1
-    let i1 = n - 1
-  end
-  if i1 lt 1
-    let i1 = 1
-  end
-  let i0 = i1 - 1
-  set i1s = "$&i1"
-  set i0s = "$&i0"
-  let maf = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-    let sg = v(mirb)
-  let s = (sg gt $vhs) * (time gt p1f)
-  let i1 = vecmin(idx + (1 - s)*1e9)
-  if i1 gt n - 1
-    let i1 = n - 1
-  end
-  if i1 lt 1
-    let i1 = 1
-  end
-  let i0 = i1 - 1
-  set i1s = "$&i1"
-  set i0s = "$&i0"
-  let mbr = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-    let sg = v(mirb)
-  let s = (sg lt $vhs) * (time gt p1f)
-  let i1 = vecmin(idx + (1 - s)*1e9)
-  if i1 gt n - 1
-    let i1 = n - 1
-  end
-  if i1 lt 1
-    let i1 = 1
-  end
-  let i0 = i1 - 1
-  set i1s = "$&i1"
-  set i0s = "$&i0"
-  let mbf = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-    let sg = v(mira)
-  let s = (sg gt $vhs) * (time gt p1f)
-  let i1 = vecmin(idx + (1 - s)*1e9)
-  if i1 gt n - 1
-    let i1 = n - 1
-  end
-  if i1 lt 1
-    let i1 = 1
-  end
-  let i0 = i1 - 1
-  set i1s = "$&i1"
-  set i0s = "$&i0"
-  let mar = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-    if ((cp1 gt 0) and (cprev eq 0) and (first eq 0))
-    if (((mbr - maf) gt 1n) or (mbr lt maf) or (mbr gt p2r))
+  if (k gt 0) and (cp1 ne cprev)
+    let tq = tck + tper/4
+    if cp1 gt 0
+      let i = vecmin(idx + (1 - dn_mirae*(tb gt tq))*1e9)
+      let tfe = cx_mirae[i]
+      let i = vecmin(idx + (1 - dn_mira*(tb gt tq))*1e9)
+      let tfo = cx_mira[i]
+      let i = vecmin(idx + (1 - up_mirbe*(tb gt tq))*1e9)
+      let tre = cx_mirbe[i]
+      let i = vecmin(idx + (1 - up_mirb*(tb gt tq))*1e9)
+      let tro = cx_mirb[i]
+    else
+      let i = vecmin(idx + (1 - dn_mirbe*(tb gt tq))*1e9)
+      let tfe = cx_mirbe[i]
+      let i = vecmin(idx + (1 - dn_mirb*(tb gt tq))*1e9)
+      let tfo = cx_mirb[i]
+      let i = vecmin(idx + (1 - up_mirae*(tb gt tq))*1e9)
+      let tre = cx_mirae[i]
+      let i = vecmin(idx + (1 - up_mira*(tb gt tq))*1e9)
+      let tro = cx_mira[i]
+    end
+    let ntog = ntog + 1
+    if tfo - tfe lt mirelead
+      let mirelead = tfo - tfe
+    end
+    if (tfe lt p1ef) or (tfo lt tfe + 0.3n) or (tre lt tfo) or (tro lt tfo) or (tre gt p2r) or (tro gt p2r)
       let mirok = 0
     end
   end
-  if ((cp1 eq 0) and (cprev gt 0) and (first eq 0))
-    if (((mar - mbf) gt 1n) or (mar lt mbf) or (mar gt p2r))
-      let mirok = 0
+
+  * check that LATCH rises after P1 falls and is low again before the next P1E rise
+  if inrst eq 0
+    let i = vecmin(idx + (1 - up_latch*(tb gt tf))*1e9)
+    let lr = cx_latch[i]
+    let i = vecmin(idx + (1 - dn_latch*(tb gt lr))*1e9)
+    let lf = cx_latch[i]
+    if (lr lt p1f) or (lf gt p1ern)
+      let latok = 0
     end
   end
+
+  * check that RST is released just after this P1 fall
+  if (inrst gt 0) and (trf gt tf) and (trf lt tn)
+    if (trf lt p1f) or (trf gt p1f + 3n)
+      let rstok = 0
+    end
+  end
+
+  let cprev = cp1
+  let rprev = inrst
+  let k = k + 1
 end
-let cprev = cp1
-let k = k + 1
+
+* check that the mirror sides never overlap, LATCH stays low in reset and RST is released once
+let both = ((v(mira) gt vh) + (v(mirae) gt vh))*((v(mirb) gt vh) + (v(mirbe) gt vh))
+let lat_rst = (v(latch) gt vh)*(v(rst) gt vh)
+let rst_lo = (time gt tc0)*(time lt trf - 0.1n)*(v(rst) lt vh)
+let rst_hi = (time gt trf + 1n)*(v(rst) gt vh)
+if (vecmax(both) gt 0) or (ntog lt 3)
+  let mirok = 0
 end
-* latch held low during reset (RST high)
-let lrs = vecmax((v(latch) gt $vhs)*(v(rst) gt $vhs))
-if lrs gt 0
+if vecmax(lat_rst) gt 0
   let latok = 0
 end
-* CHOP period from its own rising crossings
-let t00 = 0
-let sg = v(rst)
-let s = (sg lt $vhs) * (time gt t00)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
+if vecmax(rst_lo) + vecmax(rst_hi) gt 0
+  let rstok = 0
 end
-if i1 lt 1
-  let i1 = 1
+if (trf lt trel) or (trf gt trel + 2*tper)
+  let rstok = 0
 end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let trf = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(chop)
-let s = (sg gt $vhs) * (time gt trf)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let cr1 = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(chop)
-let s = (sg lt $vhs) * (time gt cr1)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let cf1 = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
-let sg = v(chop)
-let s = (sg gt $vhs) * (time gt cf1)
-let i1 = vecmin(idx + (1 - s)*1e9)
-if i1 gt n - 1
-  let i1 = n - 1
-end
-if i1 lt 1
-  let i1 = 1
-end
-let i0 = i1 - 1
-set i1s = "$&i1"
-set i0s = "$&i0"
-let cr2 = time[$i0s] + ($vhs - sg[$i0s])*(time[$i1s] - time[$i0s])/(sg[$i1s] - sg[$i0s] + 1e-15)
+
+* average the VDDD power over the cycles after reset
+let pw = -i(vd)*v(vddd)
+let ew = integ(pw)
+let ja = vecmin(idy + (time lt tc0 + 4*tper)*1e9)
+let jb = vecmin(idy + (time lt tc0 + ncyc*tper)*1e9)
+let pwr = (ew[jb] - ew[ja])/(time[jb] - time[ja])*1e6
+
 let gapns = gapmin*1e9
+let gapmaxns = gapmax*1e9
 let leadns = leadmin*1e9
 let p2dns = p2dmin*1e9
-let perns = (cr2 - cr1)*1e9
+let mirens = mirelead*1e9
 echo "nonoverlap_ns = $&gapns"
+echo "nonoverlap_max_ns = $&gapmaxns"
 echo "p1e_lead_ns = $&leadns"
 echo "p2d_delay_ns = $&p2dns"
+if ntog gt 0
+  echo "mire_lead_ns = $&mirens"
+end
 echo "chop_ok = $&chopok"
 echo "mir_ok = $&mirok"
 echo "latch_ok = $&latok"
-echo "period_ns = $&perns"
+echo "p2d_ok = $&p2dok"
+echo "rst_ok = $&rstok"
+echo "power_uw = $&pwr"
 .endc
 .end
