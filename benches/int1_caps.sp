@@ -12,19 +12,19 @@ Vac drive 0 dc 0 ac 1
 * Ci_a: CAB driven, CAT sensed
 R1 drive d1 10
 Vs1 s1 0 0
-X1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1 d1 0 0 caps1
+X1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1 d1 0 0 0 caps1
 * Ci_b: CBB driven, CBT sensed
 R2 drive d2 10
 Vs2 s2 0 0
-X2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s2 d2 caps1
+X2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s2 d2 0 caps1
 * Cs of the P side: SBP driven, TOPP sensed
 R3 drive d3 10
 Vs3 s3 0 0
-X3 s3 0 d3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caps1
+X3 s3 0 d3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caps1
 * Cs of the N side: SBN driven, TOPN sensed
 R4 drive d4 10
 Vs4 s4 0 0
-X4 0 s4 0 d4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caps1
+X4 0 s4 0 d4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caps1
 
 .control
 ac lin 1 1Meg 1Meg

@@ -1,43 +1,42 @@
 int1 pole magnitude in each mirror orientation
-* The first P2 after reset (cycle A = nrst) presets y1 to +-0.9 FS (x = -+0.8 FS, D held at
-* v = +1). From cycle A+1 on the input is zero and the DAC idles (D = DB = 0), so
-* y1[n] = -p y1[n-1] + e, with p the pole magnitude of the orientation that cycle n uses and e
-* the offset's share. Two runs with opposite presets are subtracted, which cancels e:
-* dy[n] = -p dy[n-1]. Cycles A+1, A+3, A+5 use one orientation (pole_b), A+2 and A+4 the other
-* (pole_a), both sets centred on cycle A+3.5.
+* The release cycle and the one after it (A) integrate without a mirror swap: with
+* x = +0.1 FS * xs and v = xs each adds 0.45 FS * xs, so y1 reaches +-0.9 FS at A. From A+1 on
+* the input is zero and the DAC idles (D = DB = 0), so y1[n] = -p y1[n-1] + e, with p the pole
+* magnitude of the orientation that cycle n uses and e the offset's share. Two runs with
+* opposite presets are subtracted, which cancels e: dy[n] = -p dy[n-1]. Cycles A+1, A+3, A+5
+* use one orientation (pole_b), A+2 and A+4 the other (pole_a), both sets centred on A+3.5.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .param tclk=195.3125n nrst=3 nclk=20 xs=1
 .csparam tclk=195.3125n nrst=3
 .include $ROOT/benches/int1_drive.inc
 
-* input -0.8 FS * xs through cycle A, then zero
-Vinp inp_s 0 PWL(0 {0.25-0.08*xs} {(nrst+1)*tclk} {0.25-0.08*xs} {(nrst+1)*tclk+0.2n} 0.25)
+* input +0.1 FS * xs and v = xs through cycle A, then zero and the DAC idle
+Vinp inp_s 0 PWL(0 {0.25+0.01*xs} {(nrst+2)*tclk} {0.25+0.01*xs} {(nrst+2)*tclk+0.2n} 0.25)
 Rinp inp_s inp 100
 Cinp inp 0 2p
-Vinn inn_s 0 PWL(0 {0.25+0.08*xs} {(nrst+1)*tclk} {0.25+0.08*xs} {(nrst+1)*tclk+0.2n} 0.25)
+Vinn inn_s 0 PWL(0 {0.25-0.01*xs} {(nrst+2)*tclk} {0.25-0.01*xs} {(nrst+2)*tclk+0.2n} 0.25)
 Rinn inn_s inn 100
 Cinn inn 0 2p
-Vd d 0 PWL(0 {vddd} {(nrst+1)*tclk} {vddd} {(nrst+1)*tclk+0.2n} 0)
+Vd d 0 PWL(0 {vddd*(1+xs)/2} {(nrst+2)*tclk} {vddd*(1+xs)/2} {(nrst+2)*tclk+0.2n} 0)
+Vdb db 0 PWL(0 {vddd*(1-xs)/2} {(nrst+2)*tclk} {vddd*(1-xs)/2} {(nrst+2)*tclk+0.2n} 0)
 
 Xint1 inp inn y1p y1n sbp sbn vcmi vcmo vrefp vrefn ib1 p1 p1e p1s p1x p2 p2d mira mirb mirae
-+ mirbe rst d 0 vddd 0 0 0 0 vdda vddd 0 int1
++ mirbe rst d db vddd 0 0 0 0 vdda vddd 0 int1
 Xint2 y1p y1n y2p y2n vcmi vcmo ib2 p1 p1e p2 mira mirb mirae mirbe rst vdda 0 int2
 Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 .save v(y1p) v(y1n) v(rst) v(vddd)
 .options maxord=2
 
 .control
-let tend = (nrst + 6) * tclk
+let tend = (nrst + 7) * tclk
 tran 0.1n $&tend 0 0.5n uic
 let vh = v(vddd)[0]/2
-meas tran trel when v(rst)=$&vh fall=1
-let release_cycle = floor(trel/tclk)
 let y = v(y1p) - v(y1n)
 let k = 0
 let ya = vector(6)
 while k < 6
-  let tk = (nrst + k) * tclk + 190n
+  let tk = (nrst + 1 + k) * tclk + 190n
   meas tran yk find y at=$&tk
   let ya[k] = yk
   let k = k + 1
@@ -49,7 +48,7 @@ let y = v(y1p) - v(y1n)
 let k = 0
 let yb = vector(6)
 while k < 6
-  let tk = (nrst + k) * tclk + 190n
+  let tk = (nrst + 1 + k) * tclk + 190n
   meas tran yk find y at=$&tk
   let yb[k] = yk
   let k = k + 1
@@ -61,7 +60,6 @@ let d = tran1.ya - yb
 let pole_b = -(d[1]/d[0] + d[3]/d[2] + d[5]/d[4]) / 3
 let pole_a = -(d[2]/d[1] + d[4]/d[3]) / 2
 let flip_asym_pct = 200 * abs(pole_a - pole_b) / (pole_a + pole_b)
-echo "release_cycle = $&release_cycle"
 echo "pole_a = $&pole_a"
 echo "pole_b = $&pole_b"
 echo "flip_asym_pct = $&flip_asym_pct"

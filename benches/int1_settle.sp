@@ -1,19 +1,20 @@
 int1 settling in P2 through the real switches and phases
-* x = -0.8 FS, D held at v = +1, trim code 16. The first P2 after reset (cycle A) takes y1 to
-* +0.9 FS; the next (cycle B) is the measured flip to -0.8 FS, a 1.7 FS differential step. CLK
-* stops low after cycle B's fall, so B's P2 holds 2 us and its end is the final value.
-* settle_ns is the last exit from +-0.05 % of the step, counted from the start of the mirror's
-* break; err85_pct is the error 85 ns after that start.
+* D held at v = +1, trim code 16. The release cycle and the one after it integrate without a
+* mirror swap (CHOP stays 0 there): with x = +0.1 FS each adds 0.45 FS, so y1 reaches +0.9 FS.
+* The next cycle swaps the mirror and samples x = -0.8 FS: the measured flip to -0.8 FS, a
+* 1.7 FS differential step. CLK stops low after that cycle's fall, so its P2 holds 2 us and
+* its end is the final value. settle_ns is the last exit from +-0.05 % of the step, counted
+* from the start of the mirror's break; err85_pct is the error 85 ns after that start.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
-.param tclk=195.3125n nrst=3 nclk=4
+.param tclk=195.3125n nrst=3 nclk=5
 .include $ROOT/benches/int1_drive.inc
 
-* input through the pin source
-Vinp inp_s 0 {0.25-0.08}
+* input through the pin source: +0.1 FS, then -0.8 FS from the flip cycle on
+Vinp inp_s 0 PWL(0 0.26 {(nrst+2)*tclk} 0.26 {(nrst+2)*tclk+0.2n} 0.17)
 Rinp inp_s inp 100
 Cinp inp 0 2p
-Vinn inn_s 0 {0.25+0.08}
+Vinn inn_s 0 PWL(0 0.24 {(nrst+2)*tclk} 0.24 {(nrst+2)*tclk+0.2n} 0.33)
 Rinn inn_s inn 100
 Cinn inn 0 2p
 
@@ -29,18 +30,15 @@ tran 0.05n 3.2u 0 0.2n uic
 let vh = v(vddd)[0]/2
 let y1 = v(y1p) - v(y1n)
 
-* events: reset release, cycle A and B P2 starts, the break before B
+* events: reset release, the first mirror break after it
 meas tran trel when v(rst)=$&vh fall=1
-meas tran tpa when v(p2)=$&vh rise=1 from=$&trel
-let tpa1 = tpa + 20n
-meas tran tpb when v(p2)=$&vh rise=1 from=$&tpa1
 let esum = v(mirae) + v(mirbe)
-meas tran tbrk when esum=$&vh fall=1 from=$&tpa1 to=$&tpb
+meas tran tbrk when esum=$&vh fall=1 from=$&trel
 
 * final value, start value, band
-meas tran yinf avg y from=3.0u to=3.1u
+meas tran yinf avg y1 from=3.0u to=3.1u
 let tst = tbrk - 0.2n
-meas tran ystart find y at=$&tst
+meas tran ystart find y1 at=$&tst
 let step = abs(yinf - ystart)
 let band = 0.0005 * step
 let err = abs(y1 - yinf) - band

@@ -98,7 +98,7 @@ Vpin pin 0 0.25
 Vhi hi 0 {vddd}
 Xfrf pin pin vcmi vrefp vrefn topp topn vgp vgn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4
 + tn0 tn1 tn2 tn3 tn4 p1 p1 p1 p1 hi hi hi p1 hi p1 p1 p1 p1 hi 0 front1
-Xcpf topp topn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 cat cab cbt cbb caps1
+Xcpf topp topn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 cat cab cbt cbb 0 caps1
 Xmrf vgp vgn outpf outnf cat cab cbt cbb hi p1 hi p1 p1 0 mirror1
 * next stage on y1: int2's sampling switches and caps, the adder's branches (both idle in P2)
 Xfr2 outpf outnf vcmi top2p top2n vg2p vg2n sb2p sb2n p1 p1 hi 0 front2

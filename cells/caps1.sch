@@ -27,6 +27,7 @@ C {iopin.sym} -300 720 0 0 {name=p19 lab=CAT sim_pinnumber=19}
 C {iopin.sym} -300 760 0 0 {name=p20 lab=CAB sim_pinnumber=20}
 C {iopin.sym} -300 800 0 0 {name=p21 lab=CBT sim_pinnumber=21}
 C {iopin.sym} -300 840 0 0 {name=p22 lab=CBB sim_pinnumber=22}
+C {iopin.sym} -300 880 0 0 {name=p23 lab=VSS sim_pinnumber=23}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSP0 model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=SBP}

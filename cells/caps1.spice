@@ -1,7 +1,7 @@
 * Generated from cells/caps1.sch by make netlists (xschem -n -s -q -x); do not edit.
-.subckt caps1 TOPP TOPN SBP SBN RAP RBP RAN RBN TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 CAT CAB CBT CBB
+.subckt caps1 TOPP TOPN SBP SBN RAP RBP RAN RBN TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 CAT CAB CBT CBB VSS
 *.PININFO TOPP:B TOPN:B SBP:B SBN:B RAP:B RBP:B RAN:B RBN:B TP0:B TP1:B TP2:B TP3:B TP4:B TN0:B TN1:B TN2:B TN3:B TN4:B CAT:B
-*+ CAB:B CBT:B CBB:B
+*+ CAB:B CBT:B CBB:B VSS:B
 XCSP0 TOPP SBP cap_cmim w=25.767u l=25.767u m=1
 XCSP1 TOPP SBP cap_cmim w=25.767u l=25.767u m=1
 XCSP2 TOPP SBP cap_cmim w=25.767u l=25.767u m=1

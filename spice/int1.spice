@@ -10,7 +10,7 @@
 Xfront INP INN VCMI VREFP VREFN TOPP TOPN VGP VGN SBP SBN RAP RBP RAN RBN TP0 TP1 TP2 TP3 TP4
 + TN0 TN1 TN2 TN3 TN4 P1 P1E P1S P1X P2 P2D D DB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDD VSS front1
 Xcaps TOPP TOPN SBP SBN RAP RBP RAN RBN TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 CAT CAB CBT CBB
-+ caps1
++ VSS caps1
 Xmir VGP VGN Y1P Y1N CAT CAB CBT CBB MIRA MIRB MIRAE MIRBE RST VSS mirror1
 Xota VGP VGN Y1P Y1N VCMO P1 P2 IB VDDA VSS ota1
 .ends int1
