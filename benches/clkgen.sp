@@ -107,6 +107,7 @@ let gapmax = 0
 let leadmin = 1
 let p2dmin = 1
 let mirelead = 1
+let mirp1 = 1
 let ntog = 0
 let chopok = 1
 let mirok = 1
@@ -265,7 +266,10 @@ while k lt ncyc
     if tfo - tfe lt mirelead
       let mirelead = tfo - tfe
     end
-    if (tfe lt p1ef) or (tfo lt tfe + 0.3n) or (tre lt tfo) or (tro lt tfo) or (tre gt p2r) or (tro gt p2r)
+    if tfe - p1f lt mirp1
+      let mirp1 = tfe - p1f
+    end
+    if (tfe lt p1f) or (tfo lt tfe + 0.3n) or (tre lt tfo) or (tro lt tfo) or (tre gt p2r) or (tro gt p2r)
       let mirok = 0
     end
   end
@@ -323,12 +327,14 @@ let gapmaxns = gapmax*1e9
 let leadns = leadmin*1e9
 let p2dns = p2dmin*1e9
 let mirens = mirelead*1e9
+let mirp1ns = mirp1*1e9
 echo "nonoverlap_ns = $&gapns"
 echo "nonoverlap_max_ns = $&gapmaxns"
 echo "p1e_lead_ns = $&leadns"
 echo "p2d_delay_ns = $&p2dns"
 if ntog gt 0
   echo "mire_lead_ns = $&mirens"
+  echo "mir_after_p1_ns = $&mirp1ns"
 end
 echo "chop_ok = $&chopok"
 echo "mir_ok = $&mirok"

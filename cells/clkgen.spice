@@ -110,14 +110,14 @@ XMN41 net28 ckb CHOP VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMP42 MIR P1E net28 VDDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN42 MIR e net28 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 CW15 MIR VSS 3f m=1
-XMP43 MIRN MIR VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMN43 MIRN MIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMP43 MIRN MIRD VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMN43 MIRN MIRD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMP44 net29 MIRB VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-XMP45 MIRAE MIR net29 VDDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-XMN44 MIRAE MIR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XMP45 MIRAE MIRD net29 VDDD sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+XMN44 MIRAE MIRD VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMN45 MIRAE MIRB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 CW16 MIRAE VSS 40f m=1
-XR5 MIR net30 VSS rppd w=0.5e-6 l=15e-6 m=1 b=0
+XR5 MIRD net30 VSS rppd w=0.5e-6 l=15e-6 m=1 b=0
 XMP46 net31 MIRB VDDD VDDD sg13_lv_pmos w=24u l=0.13u ng=1 m=1
 XMP47 MIRA net30 net31 VDDD sg13_lv_pmos w=24u l=0.13u ng=1 m=1
 XMN46 MIRA net30 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
@@ -134,4 +134,6 @@ XMP51 MIRB net33 net34 VDDD sg13_lv_pmos w=24u l=0.13u ng=1 m=1
 XMN50 MIRB net33 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMN51 MIRB MIRA VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 CW19 MIRB VSS 40f m=1
+XMP60 MIR P1 MIRD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN60 MIRD p1n MIR VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
