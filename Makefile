@@ -1,7 +1,4 @@
-# dsm: second-order high-pass delta-sigma modulator on IHP SG13G2.
-# make netlists   xschem leaf schematics -> cells/*.spice (generated, committed)
-# make demo       the modulator at tt on a chopped DC input, decimated result printed
-# make test       pytest, then the whole sign-off, then the pending list
+# dsm build and sign-off
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -10,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlists demo test pytest signoff pending clean
+.PHONY: netlists demo test pytest signoff pending crossed clean
 netlists: $(NETLISTS)
 
 # xschem wants a writable ~/.xschem; with an empty HOME it is made here.
@@ -58,6 +55,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	mkdir -p build/layout
 	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+
+# Each block's short bench at the crossed corners of benches/crossed.toml, outside CI; the
+# results are recorded in doc/design-notes.md.
+CROSSED := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives,sf_typical,fs_typical
+crossed: layout
+	@mkdir -p build
+	signoff sim benches/crossed.toml switch_window ota1_ac ota2_ac comp clkgen int1_settle dac_trim \
+	  --corner $(CROSSED) --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
 
 clean:
 	rm -rf build
