@@ -21,7 +21,7 @@ cells/%.spice: cells/%.sch
 	$(call netlist,$*,cells)
 
 # The modulator at tt on chopped DC inputs of +-0.5 FS; prints the decimated (sinc2) results.
-demo:
+demo: layout
 	signoff sim signoff/dsm.toml dsm_tt --corner tt
 
 # pytest, the generated netlists against their schematics, then the whole sign-off (only a
