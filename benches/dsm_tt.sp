@@ -9,17 +9,21 @@ dsm whole-modulator run on a chopped DC input
 .param tclk=195.3125n xfs=0.5 nrst=16
 .csparam tclk=195.3125n nrst=16
 
-* supplies and references
+* supplies, references through 10 ohm with 2 pF of pin and pad
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vcmi vcmi_s 0 0.20
 Rcmi vcmi_s vcmi 10
+Ccmi vcmi 0 2p
 Vcmo vcmo_s 0 0.26
 Rcmo vcmo_s vcmo 10
+Ccmo vcmo 0 2p
 Vrp vrefp_s 0 0.95
 Rrp vrefp_s vrefp 10
+Crp vrefp 0 2p
 Vrn vrefn_s 0 0.15
 Rrn vrefn_s vrefn 10
+Crn vrefn 0 2p
 
 * input: chopped DC of xfs full scale at CM 0.25 V
 Vinp inp_s 0 {0.25 + 0.1*xfs}

@@ -4,15 +4,19 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* references through 10 ohm
+* references through 10 ohm, 2 pF of pin and pad a pin
 Vcmi vcmi_s 0 0.20
 Rcmi vcmi_s vcmi 10
+Ccmi vcmi 0 2p
 Vcmo vcmo_s 0 0.26
 Rcmo vcmo_s vcmo 10
+Ccmo vcmo 0 2p
 Vrp vrefp_s 0 0.95
 Rrp vrefp_s vrefp 10
+Crp vrefp 0 2p
 Vrn vrefn_s 0 0.15
 Rrn vrefn_s vrefn 10
+Crn vrefn 0 2p
 
 * bias current with 1 Mohm in parallel
 Iib 0 ibias 10u
