@@ -6,9 +6,6 @@
 * integrator see these two capacitors, so it bounds their pole difference (design review DR-2).
 Vac drive 0 dc 0 ac 1
 
-* the dummy units float; 1e12 ohm to ground gives them an operating point
-.options rshunt=1e12
-
 * Ci_a: CAB driven, CAT sensed
 R1 drive d1 10
 Vs1 s1 0 0

@@ -39,14 +39,20 @@ proc device {type args} {
 
 # Assign tracks upward from y0
 # Supplies get 1 um of metal. Each | leaves a track empty to keep the groups on either side of
-# it apart.
+# it apart, and each = holds a VSS shield, painted later by shields.
 proc tracks {y0 nets} {
-    global track width reach
+    global track width reach shields
     set y $y0
     set last 0.3
     foreach net $nets {
         if {$net eq "|"} {
             set y [expr {$y + 0.6}]
+            continue
+        }
+        if {$net eq "="} {
+            set y [expr {$y + ($last + 0.3) / 2.0 + 0.3}]
+            lappend shields $y
+            set last 0.3
             continue
         }
         set width($net) [expr {$net in {VDDA VSS} ? 1.0 : 0.3}]
@@ -83,6 +89,11 @@ proc spines {x dx nets} {
             set x [expr {$x + $dx}]
             continue
         }
+        if {$net eq "="} {
+            shieldspine $x
+            set x [expr {$x + $dx}]
+            continue
+        }
         set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}]
         set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
         rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
@@ -91,6 +102,17 @@ proc spines {x dx nets} {
             lappend span([list $net $y]) $x
         }
         set x [expr {$x + $dx}]
+    }
+}
+
+# Run a VSS spine past every shield track, tied to each
+proc shieldspine {x} {
+    global shields
+    set low [expr {[tcl::mathfunc::min {*}$shields] - 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$shields] + 0.5}]
+    rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    foreach y $shields {
+        via $x $y via3
     }
 }
 
@@ -277,64 +299,236 @@ finish mirror1
 # Every track runs the width of the array, so that both sides' wires are alike.
 proc caparray {x0 y0 dx dy w half map nets} {
     global track
-    set codes {D {"" ""} A {CAT CAB} B {CBT CBB} P {TOPP SBP} N {TOPN SBN}
+    set codes {A {CAT CAB} B {CBT CBB} P {TOPP SBP} N {TOPN SBN}
         RAP {TOPP RAP} RBP {TOPP RBP} RAN {TOPN RAN} RBN {TOPN RBN}}
-    foreach k {0 1 2 3 4} {lappend codes p$k "TOPP TP$k" n$k "TOPN TN$k"}
     set y $y0
     foreach units $map {
         if {[lsearch -not $units D] >= 0} {
             tracks [expr {$y - $half - 3.2 - 0.6 * [llength $nets]}] $nets
-            foreach net [lsearch -all -inline -not $nets |] {
+            foreach net [lsearch -all -inline -not $nets {[|=]}] {
                 reach $net [expr {$x0 - $half}]
                 reach $net [expr {$x0 + $dx * ([llength $units] - 1) + $half}]
             }
         }
         set x $x0
         foreach code $units {
-            capunit $x $y [expr {[string match R* $code] ? 25.35 : $w}] $half {*}[dict get $codes $code]
+            if {$code eq "D"} {
+                dummy $x $y $w $half s
+            } else {
+                capunit $x $y [expr {[string match R* $code] ? 25.35 : $w}] $half {*}[dict get $codes $code]
+            }
             set x [expr {$x + $dx}]
         }
         set y [expr {$y + $dy}]
     }
 }
 
+# Place a dummy unit with its plates joined
+# The top plate comes off through TopVia1 onto a Metal5 tab of the bottom plate, on the side
+# given (s or n), so LVS drops the unit and the plates can be tied to VSS.
+proc dummy {x y w half side} {
+    getcell [device cap_cmim w $w l $w wmin 1.14 lmin 1.14] child 0 0 parent $x $y
+    set xt [expr {$w < 5 ? $x : $x - 3}]
+    set s [expr {$side eq "s" ? -1 : 1}]
+    set edge [expr {$y + $s * $half}]
+    rect m6 [expr {$xt - 1}] [expr {$y + $s * ($w / 2.0 - 0.5)}] [expr {$xt + 1}] [expr {$edge + $s * 1.85}]
+    rect m5 [expr {$xt - 0.5}] [expr {$edge - $s * 0.5}] [expr {$xt + 0.5}] [expr {$edge + $s * 1.6}]
+    rect via5 [expr {$xt - 0.31}] [expr {$edge + $s * 0.79}] [expr {$xt + 0.31}] [expr {$edge + $s * 1.41}]
+}
+
+# Place a trim unit, top plate up and bottom plate down
+# The top plate leaves by TopMetal1 to the channel above, the bottom plate by Metal5 to the
+# channel below, so no top-plate metal runs near the trim wires.
+proc trimunit {x y w half top bottom} {
+    global track
+    getcell [device cap_cmim w $w l $w wmin 1.14 lmin 1.14] child 0 0 parent $x $y
+    set yi [expr {$y + $half + 1.0}]
+    rect m6 [expr {$x - 0.82}] [expr {$y + $w / 2.0 - 0.5}] [expr {$x + 0.82}] [expr {$yi + 1.17}]
+    rect m5 [expr {$x - 0.5}] $yi [expr {$x + 0.5}] [expr {$yi + 1.6}]
+    rect via5 [expr {$x - 0.31}] [expr {$yi + 0.1}] [expr {$x + 0.31}] [expr {$yi + 0.72}]
+    via $x [expr {$yi + 1.3}] via4
+    rect m4 [expr {$x - 0.15}] [expr {$yi + 1.3}] [expr {$x + 0.15}] $track($top)
+    via $x $track($top) via3
+
+    set yb [expr {$y - $half - 0.9}]
+    rect m5 [expr {$x - 0.5}] [expr {$yb - 0.3}] [expr {$x + 0.5}] [expr {$y - $half + 0.5}]
+    via $x $yb via4
+    rect m4 [expr {$x - 0.15}] $track($bottom) [expr {$x + 0.15}] $yb
+    via $x $track($bottom) via3
+    reach $top $x
+    reach $bottom $x
+}
+
+# Lay a channel of tracks at a fixed pitch, with a VSS shield on either side of each
+proc shielded {y0 pitch nets} {
+    global track reach width shields
+    set y $y0
+    lappend shields $y
+    foreach net $nets {
+        set y [expr {$y + $pitch / 2.0}]
+        set track($net) $y
+        set width($net) 0.3
+        lappend reach($net) $y
+        set y [expr {$y + $pitch / 2.0}]
+        lappend shields $y
+    }
+    return $y
+}
+
+# Paint the shields and tie them to the VSS columns at xs
+proc shields {x1 x2 xs} {
+    global shields
+    foreach y $shields {
+        rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        foreach x $xs {
+            via $x $y {via3 via4}
+            rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+    set shields {}
+}
+
+# Stack vias from Metal1 to Metal5, with pads large enough for the area rules
+proc stack {x y} {
+    via $x $y {via1 via2 via3 via4}
+    foreach metal {m2 m3 m4} {
+        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# Draw a p-tap ring on the substrate
+proc ptapring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        set ax [expr {min($a, $c) - 0.18}]
+        set ay [expr {min($b, $d) - 0.18}]
+        set bx [expr {max($a, $c) + 0.18}]
+        set by [expr {max($b, $d) + 0.18}]
+        rect psd $ax $ay $bx $by
+        rect m1 [expr {$ax + 0.05}] [expr {$ay + 0.05}] [expr {$bx - 0.05}] [expr {$by - 0.05}]
+        rect psc [expr {$ax + 0.1}] [expr {$ay + 0.1}] [expr {$bx - 0.1}] [expr {$by - 0.1}]
+    }
+}
+
 start caps1
+set shields {}
 
-# Each top plate's track and spine keeps 1.5 um from other wires, because coupling from a
-# neighbour adds charge at the summing node and moves the Cs/Ci ratio. The bottom plates are
-# all driven and may run side by side.
+# Each top plate's track and spine has a VSS shield between it and every other net, because
+# coupling from a neighbour adds charge at the summing node and moves the Cs/Ci ratio. Every
+# dummy and every shield is on VSS, and the substrate is tied to it by a p-tap ring.
+set centre 155.0
 
-# Place the trim units in one row
+# Place the trim units in one row between two rows of dummies
 # The sides alternate ABBA and each code is mirrored about the middle, so every code's centroid
-# sits at the centre. The LSB pair and two dummies take the middle.
+# sits at the centre. The LSB pair and two dummies take the middle. An unselected trim net
+# floats, so its wires run between VSS shields and apart from every top plate.
 set trim {p4 n4 n3 p3 p4 n4 n2 p2 p4 n4 n3 p3 p4 n4 n1 p1 p4 n4 n3 p3 p4 n4 n2 p2 p4 n4 n3 p3
     p4 n4 n0 p0 D D n4 p4 p3 n3 n4 p4 p2 n2 n4 p4 p3 n3 n4 p4 p1 n1 n4 p4 p3 n3 n4 p4 p2 n2 n4
     p4 p3 n3 n4 p4}
-set ring [lrepeat 66 D]
-caparray 12.25 0 4.3 16 1.581 1.3905 [list $ring [list D {*}$trim D] $ring] \
-    {TOPP | | TP4 TP3 TP2 TP1 TP0 TN0 TN1 TN2 TN3 TN4 | | TOPN}
+set columns [list D {*}$trim D]
+set dx 4.3
+set half 1.3905
+set x0 [expr {$centre - 32.5 * $dx}]
+set xs [lmap k [lsearch -all $columns D] {expr {$x0 + $k * $dx}}]
+set taps [lmap k {0 5 10 15 20 25 30 35 40 45 50 55 60 65} {expr {$x0 + $k * $dx}}]
+set xl [expr {$x0 - $half}]
+set xr [expr {2 * $centre - $xl}]
+
+# Lay the trim tracks below the row and the top-plate tracks above it
+set top [shielded [expr {$half + 1.0}] 1.8 {TN0 TP0 TN1 TP1 TN2 TP2 TN3 TP3 TN4 TP4}]
+set ytrim [expr {$top + 0.6 + $half}]
+set top [shielded [expr {$ytrim + $half + 3.0}] 3.6 {TOPP TOPN}]
+set yring [expr {$top + 0.75 + $half}]
+foreach net {TN0 TP0 TN1 TP1 TN2 TP2 TN3 TP3 TN4 TP4 TOPP TOPN} {
+    reach $net $xl
+    reach $net $xr
+}
+
+# Place the two dummy rows and the trim row
+set x $x0
+foreach code $columns {
+    dummy $x 0 1.581 $half s
+    dummy $x $yring 1.581 $half n
+    if {$code eq "D"} {
+        dummy $x $ytrim 1.581 $half s
+    } else {
+        set side [dict get {p P n N} [string index $code 0]]
+        trimunit $x $ytrim 1.581 $half TOP$side T$side[string index $code 1]
+    }
+    set x [expr {$x + $dx}]
+}
+
+# Join the dummy rows in Metal5, with columns up through both channels
+foreach y [list 0 $yring] {
+    rect m5 $xl [expr {$y - 0.7}] $xr [expr {$y + 0.7}]
+}
+foreach x $xs {
+    rect m5 [expr {$x - 1.2}] 0 [expr {$x + 1.2}] $yring
+}
+rect m5 [lindex $xs 1] 0 [lindex $xs 2] $yring
+set middle [expr {([lindex $xs 1] + [lindex $xs 2]) / 2.0}]
+shields 0.35 [expr {2 * $centre - 0.35}] [list [lindex $xs 0] $middle [lindex $xs end]]
 
 # Place the main array
-# Every group is point-symmetric about the centre, inside a ring of dummies. Ci_a and Ci_b
-# alternate, as do the P and N sides, and the four Cref units take the middle row.
+# Every group is point-symmetric about the centre, inside a ring of dummies, and the four Cref
+# units take the middle row. Ci_a and Ci_b alternate, and every other group has as many Ci_a
+# as Ci_b neighbours, across and up and down. A coupling from Ci_a or Ci_b to a fixed net acts
+# in one mirror orientation only, so an unequal pair splits the pole. For the same reason the
+# Ci tracks and spines run between VSS shields.
 set main {
     {D D D D D D D D D D}
-    {D D A B P N B A D D}
-    {D B A N B A P B A D}
-    {D A P B N A P B N D}
-    {D A B RAN RAP RBP RBN B A D}
-    {D N B P A N B P A D}
-    {D A B P A B N A B D}
-    {D D A B N P B A D D}
+    {D D B N A B P A D D}
+    {D B A N B A N B A D}
+    {D A B P A B P A B D}
+    {D N P RAN RAP RBP RBN P N D}
+    {D B A P B A P B A D}
+    {D A B N A B N A B D}
+    {D D A P B A N B D D}
     {D D D D D D D D D D}
 }
-caparray 25.1 51 28.2 42.4 25.767 13.4835 $main \
-    {TOPP | | CAT | | SBP RAP RBP CAB CBB RBN RAN SBN | | CBT | | TOPN}
+set dx 28.2
+set dy 48.4
+set half 13.4835
+set x0 [expr {$centre - 4.5 * $dx}]
+set y0 [expr {$yring + $half + 7.0}]
+caparray $x0 $y0 $dx $dy 25.767 $half $main \
+    {TOPP | = | CAT | = | SBP RAP RBP | = | CAB CBB | = | RBN RAN SBN | = | CBT | = | TOPN}
+
+# Join the ring of dummies in Metal5, down to the trim section's dummies
+set xa [expr {$x0 - $half}]
+set xb [expr {2 * $centre - $xa}]
+foreach k {0 8} {
+    set y [expr {$y0 + $k * $dy}]
+    rect m5 $xa [expr {$y - 2}] $xb [expr {$y + 2}]
+}
+foreach k {1 7} {
+    set y [expr {$y0 + $k * $dy}]
+    rect m5 $xa [expr {$y - 2}] [expr {$x0 + $dx}] [expr {$y + 2}]
+    rect m5 [expr {$x0 + 8 * $dx}] [expr {$y - 2}] $xb [expr {$y + 2}]
+}
+set ylast [expr {$y0 + 8 * $dy}]
+rect m5 [expr {$xa + 0.5}] [expr {$yring + 0.7}] [expr {$xa + 2.5}] $ylast
+rect m5 [expr {$xb - 2.5}] [expr {$yring + 0.7}] [expr {$xb - 0.5}] $ylast
 
 # Join the channels, P side and Ci_a left, N side and Ci_b mirrored right
-spines 0.5 0.6 {TOPP | | CAT | | SBP RAP RBP CAB | | TP4 TP3 TP2 TP1 TP0}
-spines 303.5 -0.6 {TOPN | | CBT | | SBN RAN RBN CBB | | TN4 TN3 TN2 TN1 TN0}
+spines 0.5 0.6 {TP4 TP3 TP2 TP1 TP0 | | TOPP | = | CAT | = | SBP RAP RBP | = | CAB}
+spines [expr {2 * $centre - 0.5}] -0.6 {TN4 TN3 TN2 TN1 TN0 | | TOPN | = | CBT | = | SBN RAN RBN | = | CBB}
+shields 0.35 [expr {2 * $centre - 0.35}] [list [expr {$xa + 1.5}] [expr {$xb - 1.5}]]
 ports {TOPP TOPN CAT CBT SBP SBN CAB CBB RAP RBP RAN RBN TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4}
+
+# Tie the substrate to VSS by a p-tap ring, reached from the dummy rows at the bottom and top
+set ybot -4.5
+set yup [expr {$ylast + $half + 1.5}]
+ptapring -1.0 $ybot [expr {2 * $centre + 1.0}] $yup
+foreach x $taps {
+    rect m5 [expr {$x - 0.5}] $ybot [expr {$x + 0.5}] -1.0
+    stack $x $ybot
+}
+for {set k 0} {$k < 10} {incr k} {
+    set x [expr {$x0 + $k * $dx}]
+    rect m5 [expr {$x - 0.5}] [expr {$yup - 2.0}] [expr {$x + 0.5}] $yup
+    stack $x $yup
+}
+pin VSS m5 [lindex $taps 0] [expr {$ybot + 0.6}]
 finish caps1
 
 # ---- ota1 ----
