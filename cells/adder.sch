@@ -80,15 +80,15 @@ T {top plate reset to VCMI in P2: 1.4 kohm * 0.7 pF = 1 ns} 860 340 0 0 0.2 0.2 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l37 sig_type=std_logic lab=A1P}
 C {lab_pin.sym} 1180 300 0 1 {name=l38 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1220 330 0 0 {name=l39 sig_type=std_logic lab=A1N}
+C {lab_pin.sym} 1220 330 0 0 {name=l39 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {C1 bottom plates shorted in P2 (sum relative to zero)} 1160 340 0 0 0.2 0.2 {}
+T {C1 bottom plates to VCMI in P2, not shorted together: a floating short keeps the CM kick of each cycle and the sum node's CM walks away} 1160 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l41 sig_type=std_logic lab=A2P}
 C {lab_pin.sym} 1480 300 0 1 {name=l42 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1520 330 0 0 {name=l43 sig_type=std_logic lab=A2N}
+C {lab_pin.sym} 1520 330 0 0 {name=l43 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1520 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {C2 bottom plates shorted in P2} 1460 340 0 0 0.2 0.2 {}
+T {C2 bottom plates to VCMI in P2} 1460 340 0 0 0.2 0.2 {}
 C {capa.sym} 0 740 0 0 {name=CW1 m=1 value=12f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 710 0 0 {name=l45 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 0 770 0 0 {name=l46 sig_type=std_logic lab=VSS}
@@ -129,3 +129,15 @@ C {capa.sym} 2700 740 0 0 {name=CW10 m=1 value=2.3f footprint=1206 device="wire 
 C {lab_pin.sym} 2700 710 0 0 {name=l63 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 2700 770 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {as CW9} 2660 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=l201 sig_type=std_logic lab=A1N}
+C {lab_pin.sym} 1780 300 0 1 {name=l202 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1820 330 0 0 {name=l203 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 1820 300 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {as MS1} 1760 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 0 {name=l205 sig_type=std_logic lab=A2N}
+C {lab_pin.sym} 2080 300 0 1 {name=l206 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 2120 330 0 0 {name=l207 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2120 300 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {as MS2} 2060 340 0 0 0.2 0.2 {}

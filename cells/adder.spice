@@ -13,8 +13,8 @@ XC2N SUMN A2N cap_cmim w=16.277u l=16.277u m=1
 XMY1N A1N P1 Y1N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMY2N A2N P1 Y2N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMRN SUMN P2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMS1 A1P P2 A1N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMS2 A2P P2 A2N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMS1 A1P P2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMS2 A2P P2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 CW1 UP VSS 12f m=1
 CW2 UN VSS 12f m=1
 CW3 A1P VSS 3.3f m=1
@@ -25,4 +25,6 @@ CW7 Y2P VSS 7.5f m=1
 CW8 Y2N VSS 7.5f m=1
 CW9 SUMP VSS 2.3f m=1
 CW10 SUMN VSS 2.3f m=1
+XMS1N A1N P2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMS2N A2N P2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
