@@ -50,6 +50,7 @@ Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out 
 * defined start (uic): SC CMFB sense nodes at VCMO (they have no DC path), the OTAs at their
 * operating point
 .ic v(xdut.xint1.xota.vc)=0.26 v(xdut.xint2.xota.vc)=0.26
+.ic v(vcmi)=0.20 v(vcmo)=0.26 v(vrefp)=0.95 v(vrefn)=0.15 v(inp)={0.25 + 0.1*xfs} v(inn)={0.25 - 0.1*xfs}
 .ic v(xdut.y1p)=0.26 v(xdut.y1n)=0.26 v(xdut.y2p)=0.26 v(xdut.y2n)=0.26
 .ic v(xdut.xint1.vgp)=0.2 v(xdut.xint1.vgn)=0.2 v(xdut.xint2.vgp)=0.2 v(xdut.xint2.vgn)=0.2
 * Trap at reltol 1e-3 on purpose: over 40 cycles it gave the same bits and y peaks as gear at

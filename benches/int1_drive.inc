@@ -36,5 +36,6 @@ Xclk clk rst_n p1 p1e p1s p1x p2 p2d chop mira mirb mirae mirbe latch rst vddd 0
 * defined start (uic): the SC CMFB sense nodes at VCMO, the OTA outputs and inputs at their
 * operating point; everything else starts at zero and the reset cycles settle it
 .ic v(xint1.xota.vc)=0.26 v(xint2.xota.vc)=0.26
+.ic v(vcmi)=0.20 v(vcmo)=0.26 v(vrefp)=0.95 v(vrefn)=0.15
 .ic v(y1p)=0.26 v(y1n)=0.26 v(y2p)=0.26 v(y2n)=0.26
 .ic v(xint1.vgp)=0.2 v(xint1.vgn)=0.2 v(xint2.vgp)=0.2 v(xint2.vgn)=0.2

@@ -95,7 +95,13 @@ def run_both():
         print(f"{tag} run done: {cpu[tag]:.0f} s of CPU, {time.time() - start:.0f} s of wall time",
               flush=True)
         if proc.returncode != 0:
-            raise SystemExit(f"the {tag} run exited with {proc.returncode}")
+            for _, other, _, _ in jobs.values():
+                other.kill()
+            log_path = run_dir / tag / "run.log"
+            why = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
+                   if ERROR.search(line)]
+            raise SystemExit(f"the {tag} run exited with {proc.returncode}: "
+                             f"{why[0] if why else 'no error line'}; see {log_path}")
 
     vddd = float(os.environ["SIGNOFF_VDDD"])
     cycles = RESET_CYCLES + 258

@@ -64,84 +64,258 @@ measured by the bench named, at the corner named.
   error at fast_hot: the long-L NMOS's lower Vth dropped the bias node by 57 mV and starved the
   replica cascode. The CM loop is about 30 % slower than before (3.1 MHz, 74 deg at fast_hot,
   scratch runs; no bench in the tree measures it).
-- **What (open):** the output CM under mismatch: 30 samples outside sign-off put OTA1's output
-  CM up to +10 mV and OTA2's up to +24 mV off VCMO (before OTA2's offset fix), against the
-  5 mV nominal rows. **Cause:** the CMFB senses the output CM through a differential pair whose
-  mismatch and mirrors shift it. **Not fixed yet** (listed in signoff/pending).
+- **What:** the CMFB loop's phase margin could not be read by breaking the loop, because the
+  control node VC is inside the cell (and inside its extraction). **Fix:** ota1_ac and ota2_ac
+  drive VCMO with the AC source in the charge-transfer instance and read x = VC / VCMO, the
+  closed CM loop's beta H, so the loop gain is x / (1 - x). This takes the CMFB pair's gains
+  from VCMO and from VC as equal and opposite. Checked once against a true break at the MC1
+  gate in a scratch copy of the cell: 77.1 against 77.2 deg (OTA1, tt) and 45.4 against
+  45.6 deg (OTA2, fast_hot), so the method reads low by a fraction of a degree.
+- **What:** OTA2's CM loop had 45.2 deg at fast_hot (bar 45) once its bench loads were int2's
+  real cells, and its output CM reached 10.7 mV off VCMO in one of 30 mismatch samples (bound
+  10 mV). **Cause:** a 5u/0.5u CMFB pair with 33 fF sense capacitors. **Fix:** pair 10u/1u,
+  sense capacitors 8.1 um square (about 0.1 pF): 48.0 deg and 9.0 mV.
+- **What:** OTA1's output CM reached 10.01 mV in one of 30 samples, and 11.3 mV with the CMFB
+  pair at 20u/1u. **Cause:** the CM error under mismatch is set by the current the CMFB must
+  make up divided by the pair's gm, not by the pair's own offset (the longer pair lost gm).
+  **Fix:** pair 40u/0.5u in four ABBA fingers: 9.4 mV worst sample on the extracted layout.
+- **What:** ota1_ac's phase margin rose from 69.4 to 74.3 deg at tt once its feedback network
+  became int1's real cells in P2 (front1, caps1, mirror1, the next stage) instead of ideal
+  capacitors; on the extracted core it is 69.8 deg (62.8 deg at fast_hot). Not a failure:
+  the switch resistance in series with Cs1 and Ci adds a zero. The slew test keeps the
+  capacitor-only loop on its own instance.
 
-## Comparator and phase generator (comp, clkgen)
+## Phase generator (clkgen)
+- **What:** the first-cut clkgen held 275 MOS, half of the whole modulator's device
+  evaluations, with long-L starved inverters, MOS capacitors, unused complements and dummies.
+  **Fix:** a lean clkgen of 104 MOS: RC delays from rppd and MIM into skewed gates, P1E as a
+  NAND of CLK and a delayed P2, P1 as P1E with its fall delayed, P2 as a NAND of the inverted
+  clock and a delayed P1, P2D as a NOR of CLK and a long delay of P2, NOR drivers for P1S and
+  P1X, cross-coupled NOR drivers for the mirror phases, no complementary outputs.
+- **What:** in the first run of the lean clkgen, RST fell as soon as RST_N rose and CHOP never
+  toggled. **Cause:** latch keepers (0.3u/0.5u) stronger than two 0.5u transmission gates in
+  series. **Fix:** keepers 0.15u/1u and transmission gates 1u.
+- **What:** the RC delays spread the non-overlap from 2.02 ns (fast_hot) to 3.95 ns
+  (slow_cold) and P2D from 4.8 to 8.2 ns. **Cause:** the gate receiving each ramp switches
+  well past the ramp's midpoint at slow_cold. **Fix:** skewed receivers (a 3u NMOS against a
+  12u PMOS for a rising ramp), so the switching point sits high at fast corners and low at
+  slow ones: non-overlap 2.16 to 3.37 ns, P2D 4.56 to 6.88 ns.
+- **What:** the reset release raced the CHOP flop's master at the P2 fall (about 140 ps by
+  hand). **Fix:** RST_N is sampled while P1E is high and released at the next P1 fall; a
+  one-cycle delayed copy holds CHOP at 0 in the first cycle after reset. The release is
+  checked at five corners and 10 mismatch samples (rows clock_reset, clock_reset_mismatch).
+- **What:** int2 and the adder sampled y1 while int1's mirror was in its break: with the
+  orientation latched at the P1E fall, the break ended just as P1 fell, and a 96-cycle
+  whole run showed y1 up to 2 FS where the ideal loop stays at 0.5 FS. **Fix:** the
+  orientation passes to the mirror drivers only while P1 is low (MIRD), so the break starts
+  0.29 to 0.65 ns after P1 falls and ends before P2 rises (row clock_mirror_after_p1). The
+  schematic int1_flip asymmetry fell from 0.095 % to 0.032 % with it.
+- **What:** a wire drawn from a MOS drain to its source shorted both to the bulk in a draft of
+  the schematic. **Cause:** xschem joins a pin that lies on a wire (the bulk pin sits on the
+  drain-source line). **Fix:** no wire crosses a device; the netlist is compared device by
+  device with the simulated one.
+- **What:** the clkgen bench took 27 to 32 s at tt. **Fix:** 10 cycles at reltol 1e-3, the
+  whole modulator's tolerance (14.8 s); against reltol 1e-4 P2D moves by up to 0.2 ns and the
+  other figures by under 0.05 ns.
+
+## Comparator (comp)
 - **What:** comparator offset -10 mV in one of three mismatch samples (first cut).
   **Cause:** 0.13 um cross-coupled devices, the input pair at high overdrive (little
   integration gain), and the tail opening together with the reset switches. **Fix:** tail
   delayed behind the reset switches, reset L 0.2 um, input pair 6u/0.4u, cross pairs 2u/0.4u,
   a weaker 2 um tail: -3.0 to +6.0 mV over 6 samples at tt (plain ngspice, outside sign-off).
-- **What:** clkgen delays twice too long (gap 6.5 ns, P1E lead 3.6 ns, P2D 12 ns). **Cause:** a
-  long-L delay stage took 1.6 to 1.85 ns in the cell against 0.8 ns alone (not found why).
-  **Fix:** 2 stages for the gap, 1 (L 1.5 um) for the lead, 4 for P2D: gap 2.65 to 5.35 ns,
-  lead 1.09 to 1.89 ns, P2D 4.1 to 8.3 ns over the five corners (clkgen bench). The P2D spread
-  costs int1 up to 2.3 ns of P2 at slow_hot; int1_settle (ideal phases, P2D at 6 ns) has more
-  than 25 ns of margin there.
-- **What:** the clkgen bench's operating point failed at slow_cold. **Fix:** .nodeset on its
-  output pins in the bench.
+- **What:** the first-cut comparator held 81 MOS and an XOR stage after the SR latch, so D
+  and DB toggled with CHOP. **Fix:** a lean comparator of 46 MOS: CHOP inverter, an input
+  chopper, a NAND clock, a PMOS StrongARM with a tail reset, an output chopper of four
+  transmission gates ahead of the SR latch, the SR latch with RST_N, and the OUT driver.
+- **What:** systematic offset of about 15 mV in the first netlist of the new latch.
+  **Cause:** the two latch inputs (set and reset) carried unequal gates (1u and 0.5u NMOS), so
+  the StrongARM outputs saw unequal loads. **Fix:** equal gates on set and reset.
+- **What:** anti-hysteresis of 1.25 mV (the comparator favoured the opposite of its last
+  decision). **Cause:** the set/reset NMOS of the SR latch have their drain on D or DB, so their
+  gate load during the StrongARM's integration depends on the held state (channel at Vds = 0
+  against saturation). **Fix:** those two NMOS at minimum width (0.15u); 0.27 mV, and 0.06 to
+  0.11 mV with the final sizes (before the kick fix below).
+- **What:** offset spread of 5.2 mV sigma (pair 8u/0.5u, cross PMOS 2u/0.3u, cross NMOS 3u/0.4u).
+  **Cause:** at 0.20 V input common mode the PMOS StrongARM has no headroom: the tail sits near
+  1.0 V and the x nodes near 0.9 V while the outputs climb to the NMOS threshold, so the pair is
+  in triode for most of the decision and the cross-coupled devices decide. Gate-offset injection
+  gave sensitivities of 0.8 to 0.9 (pair), 0.6 to 0.8 (cross PMOS) and 0.2 to 0.4 (cross NMOS)
+  per mV. The kit's absolute delta-L (2 nm) adds beta mismatch that dominates at short L: 1 %
+  beta on one device moved the threshold by 2.9 mV (pair) and 1.9 mV (cross PMOS). Larger or
+  longer cross PMOS (32u/0.2u, 22u/0.18u, 8u/0.26u) made it worse or slower.
+  **Fix:** pair 24u/1u, cross NMOS 8u/0.8u, cross PMOS kept at 16u/0.13u, tail 2u/0.13u.
+- **What:** an offset part that chopping does not remove (up to 2.9 mV in one sample, 1.6 mV
+  sigma from the input chopper alone). **Cause:** 1u/0.13u chopper switches (about 1 kohm) in
+  series with the pair's 0.2 pF gate: the tail's rise at LATCH kicks the gates, and R_on mismatch
+  turns the kick into a differential gate voltage during the integration. **Fix:** 4u switches
+  (R_on C_gate near 50 ps): 0.15 mV sigma from the switches.
+- **What:** with LATCH falling after P2 (and still with LATCH 1 ns ahead of P2) the adder node's
+  common mode fell from 0.20 V to 0.07 V during P1 and a prior-dependent residue of about 1.8 mV
+  stayed on it: 2.5 to 4.3 mV of hysteresis referred to the drive, while the node-referred
+  thresholds showed only 0.1 mV. **Cause:** after LATCH falls the floating tail decays in
+  subthreshold through the pair for the whole P1 phase (1.2 V to 0.4 V) and couples through the
+  pair's gate capacitance into the floating adder node, and the reset itself was still running
+  when P2 opened. **Fix:** a tail reset NMOS (tail to VSS while clkb is high), resets 1.5u (done
+  within 0.5 ns) and, in the bench, LATCH falling 2 ns before P2 falls. Hysteresis 0.01 to 0.07 mV
+  at the five corners; the offset spread fell from 2.8 to 1.7 mV sigma as well. At tt the
+  hysteresis was 0.04, 0.28 and 0.06 mV with LATCH falling 2 ns before, 1 ns before and 0.5 ns
+  after P2 (with 0.5u resets: 0.38, 1.39 and 0.93 mV). The bench now takes its thresholds on the
+  drive scaled by the measured drive-to-q gain, so charge that the comparator leaves on the adder
+  node counts against it.
+- **What:** the comp bench took 190 s, and a bisection over 8-cycle transients 33 s at tt.
+  **Fix:** one transient of 6 cycles carries three tests (CHOP 0 after v = -1, CHOP 0 after
+  v = +1, CHOP 1 after v = -1), each with its own prior; the search uses the secant of the early
+  StrongARM split where it lands well inside the bracket, the decision time
+  (t = a - tau ln|x - x0|) on narrow brackets, and another test's narrower bracket once as a
+  start. 2 to 11 transients for the corners and 6 to 13 for the mismatch samples: 6 to 23 s a
+  corner run and 16 to 43 s (mean 29 s) a sample run, two runs at a time on a shared machine.
+- **What:** in the whole modulator, the adder node's common mode at the decision walked down
+  cycle by cycle to -0.25 V (first decisions right, then the loop ran away with y1 past 2 FS).
+  **Cause:** the adder shorted each branch's bottom plates together in P2, so their common mode
+  floated and kept three quarters of every cycle's common-mode kick (the comparator's pair puts
+  0.2 pF of gate on each adder node). **Fix:** the branch bottom plates go to VCMI in P2: the
+  common mode at the decision now stays at 0.065 V, cycle after cycle, and the decisions match
+  the ideal loop's.
+
+## Benches
 - **What:** bench figures polluted by meas lines, and `>` in `let` read as redirection.
   **Fix:** crossings found with vector operations; `gt`/`lt` in expressions.
+- **What:** an ngspice `if` on an inline vector expression read the tokens as one vector name.
+  **Fix:** the vector is computed with `let` first.
 
-## Whole modulator (dsm_tt)
-- **What:** the .op of the whole modulator failed (gmin and source stepping, then the transient
-  operating point), so the run gave no figure. **Cause:** SC CMFB nodes with no DC path and
-  the latches of clkgen and comp. **Fix:** `uic`: the run starts from zero and the 64 reset
-  cycles bring the CMFB nodes and latches to their state; RST_N defines the latches.
-- **What:** at reltol 1e-4 with a 0.5 ns step limit the 322-cycle run took about 2 h; with
-  ideal clkgen and comp it took 11 min. **Cause:** 95 % of the time is device evaluation (about
-  2 ms an iteration for some 700 PSP devices), and clkgen's edges force about 320 time points a
-  cycle. **Fix:** reltol 1e-3 and no step limit for this bench (its bar is 1 % of FS), and the
-  two DC inputs run side by side (benches/dsm_tt.py). Looser settings were tried on a short
-  run and refused: reltol 3e-3 took the y1 peak from 0.87 to 3.4 FS, trtol 20 to 1.7 FS.
-- **What:** 'timestep too small' at random cycles of the 322-cycle run: first at node ibias
-  (23 us and 35 us; with 1 pF on the pin at 4.1, 4.7, 5.08, 15.9, 17.6 and 26.4 us, mostly
-  exactly at a CLK edge), then, with the IBIAS pin fed through 100 kohm, at a clkgen node
-  (xdut.xclk.ckb1, 39.5 us). Tried without a cure: the KLU and the default solver, gear and
-  trap, itl4 = 100, gmin = 1e-10, minbreak = 1e-12, a 10 Mohm shunt on the pin; a 0.1 ns CLK
-  delay, a 1 ns step limit and the 100 kohm IBIAS source each ran one failing deck further
-  but not every run to the end. **Cause:** the step collapses to 1e-19 to 1e-21 s; the
-  mechanism inside ngspice is not pinned down. **Fix (a workaround at the bench):** each input
-  runs in three numerical settings side by side (gear with a 1 ns and a 0.7 ns step limit,
-  trap with 1 ns; one thread each), and the first of them in that order that completes gives
-  the figures; dsm_tt prints which (run_pos, run_neg). The bench fails when none completes.
-  The IBIAS source with 100 kohm output resistance (10.0 uA at the pin) and the 0.1 ns CLK
-  delay are kept; the IBIAS power is its measured current times its voltage.
+## Whole modulator (dsm_tt, agree)
+- **What:** the .op of the whole modulator fails (gmin and source stepping give up; with no
+  nodesets source stepping converged to an integrator railed at 1 V). **Cause:** SC CMFB nodes
+  with no DC path and the latches of clkgen and comp. **Fix:** a defined start: `uic` with
+  initial conditions on the CMFB sense nodes (VCMO), the OTA outputs (0.26 V) and the virtual
+  grounds (0.20 V); RST_N holds the latches and clears Ci for 16 cycles with CLK running.
+- **What:** the first cut took about an hour a 322-cycle run: 457 time points a cycle, 4.1
+  Newton iterations a point, 90 % of the CPU in device evaluation of 538 MOS. **Fix:** a lean
+  clkgen (104 MOS) and comp (45 MOS), a run of 16 + 258 cycles, and trapezoidal integration
+  at reltol 1e-3. Measured on 40-cycle runs at tt with the lean clkgen and the first-cut comp:
+  gear at reltol 1e-4 took 10.7 s a cycle, gear at 1e-3 3.7 s, gear at 2e-3 2.9 s, trap at
+  1e-3 2.4 s. Trap at 1e-3 gave the same bits and y peaks as gear at 1e-4; gear at 1e-3 and
+  2e-3 departed from them after 25 and 24 cycles. Loosening vntol and abstol saved 4 %.
+- **What:** 'timestep too small' in the whole run, always at node vcmi and twice exactly at a
+  CLK rise (18.75 us and 20.90 us). **Cause, found at the failing instant:** with the first-cut
+  comparator, D and DB are v XOR CHOP, so they toggle when CHOP does, right at the CLK rise,
+  while P2D is still falling. front1's DAC gates (NAND of P2D and D) then switch both inputs
+  at once: their stack nodes n_X and n_Y were driven to -0.33 V, the comparator's b_s0 to
+  -0.19 V and two clkgen stack nodes to -0.18 V and +1.42 V, forward-biasing junctions, while
+  the DAC briefly connected the reference plates the wrong way at the end of the transfer.
+  **Fix:** the lean comparator swaps the StrongARM's outputs by CHOP ahead of the SR latch, so
+  D and DB hold v through the CHOP edge and change only at the decision, when P2D is low.
+  The reference pins also got their 2 pF of pin and pad capacitance in the benches (a 10 ohm
+  source into a node of a few fF was a needlessly stiff node).
+@WHOLE@
 
-## int1 benches (int1_settle, int1_flip)
-- **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 %. **Cause:** the
-  final-value run let the mirror keep swapping during the 2 us hold. **Fix:** the hold freezes
-  the mirror (int1_phases.inc).
-- **What:** y1 read 0.835 FS for a 0.9 FS preset. **Cause:** y1 was read at P2 start, after the
-  mirror's break had begun. **Fix:** y1 is read 0.2 ns before the break; settle_ns counts from
-  the break, 1.4 ns before P2 rises.
-- **What:** int1_flip compared vectors of two runs point by point. **Cause:** the runs have
-  different time points. **Fix:** each run's values are measured at fixed times first.
-- **What:** int1_flip_symmetry read 0.051 % at fast_hot. **Cause:** the pole magnitude drifts
-  over the run there (loss 0.42 % a cycle at first, 0.62 % by cycle 10) and the two
-  orientations were averaged over cycles centred one cycle apart. **Fix:** both estimates are
-  centred on the same cycle.
-- **Open:** the pole magnitude is 0.9967 at tt in both orientations (0.33 % loss a cycle, also
-  with an ideal OTA of 2e6 gain). **Cause, found by substitution:** with ideal switches in
-  place of mirror1's MOS switches the pole is 0.99984, and with the bench's break cut from
-  0.8 ns to 0.1 ns it is 0.99917: the loss grows with the time both plates of each Ci float
-  while the OTA runs open loop, through the 80 um output-side switches (the mechanism inside
-  the break is not pinned down yet). clkgen's real break is 0.48 ns at tt. **Not fixed yet:**
-  a shorter break, smaller output-side switches (against their 50 ohm budget) or a break
-  sequence that keeps one plate on a driven node are the candidates. It moves the NTF
-  zeros to 0.9967 (a floor near -50 dB, under the band-edge shaping of -32 dB) and leaves the DC
-  transfer alone (set by Cs1 and Cref1); the model is to take the pole from int1_flip.
+## int1 benches (int1_settle, int1_flip, dac_trim)
+- **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
+  the final-value run let the mirror keep swapping during the 2 us hold. **Fix:** the benches
+  now take their phases from the real clkgen behind a 50 ohm CLK source, and CLK stops low
+  after the measured cycle's fall, so P2 holds and the mirror stays put; one run gives both the
+  settling waveform and the final value.
+- **What:** int1_flip compared vectors of two runs point by point, and read 0.051 % at fast_hot
+  while the pole drifted over the run (first cut). **Fix:** each run's values are measured at
+  fixed times, and both orientations are averaged over cycles centred on the same cycle.
+- **What:** with the real clkgen, int1_settle found no mirror break where it expected one, and
+  a preset of 0.9 FS would have clipped. **Cause:** the release cycle and the next one both
+  integrate without a mirror swap (CHOP stays 0 in the first cycle after reset). **Fix:** the
+  benches find the reset release and the first break from the waveforms, and the preset uses
+  x = 0.1 FS over those two cycles (0.45 FS each) before the measured flip.
+- **What:** the first cut's pole magnitude was 0.9967 in both orientations (0.33 % loss a
+  cycle). **Cause:** the output-side switch's channel charge landed on Ci during the break.
+  **Fix:** the virtual-ground side opens first (MIRAE/MIRBE, 0.45 to 0.55 ns ahead): the
+  schematic pole is now 0.9997 and 1.0001 in the two orientations at tt.
+- **Check (RV-8):** int1_settle at tt on the schematic gives 47.00 ns with 3 reset cycles and
+  47.09 ns with 6 (one run each, outside CI), so the figure does not move with the start.
+
+## Layout of the int1 core (layout/int1.tcl, int1 configuration)
+- **What:** caps1 DRC failed M4.d (Metal4 area 0.144 um2) ten times. **Cause:** the trim
+  nets' spines joined a single track each, so each spine was a 0.3 um square. **Fix:** every
+  spine runs 0.5 um past its end tracks.
+- **What:** ota1 LVS found no rppd ("no EXTBlock (111/0), so it is no device").
+  **Cause:** the kit's Magic cifoutput writes no EXTBlock over rppd. **Fix:** the script sets
+  the cell property MASKHINTS_EXTBLOCK to each resistor's poly grown by 0.18 um (Rppd.d).
+  Reading and extending the property in place lost all but the last rectangle, so the
+  rectangles are collected in Tcl and set once per cell.
+- **What:** ota1 DRC M1.a (Metal1 width) at M5R and M5D. **Cause:** finger widths 9.8462 and
+  8.6154 um put the device centre off the 5 nm grid, and the gate strap drawn by the script
+  missed the generator's by 2.5 nm. **Fix:** 9.85 and 8.62 um (within 0.05 % of the schematic).
+- **What:** the kit generator refused cap_cmim below 2 um and above 30 um. **Cause:** its
+  defaults wmin/lmin 2.0 and wmax/lmax 30. **Fix:** wmin 1.14 lmin 1.14 for the 1.581 um trim
+  units; the 50 um Miller capacitors are four 25 um units each (LVS merges parallel MIMs by area).
+- **What:** caps1 extracted with 0.21 to 0.26 pF between CAT and CBT, CAB and CBB, TOPP and
+  TOPN, and 22 fF from TOPN to the trim LSB plate TP0 (the LSB unit is about 4 fF).
+  **Cause:** every channel carried all twelve nets at 0.6 um pitch and all spines sat side by
+  side, so nets of opposite halves ran next to each other for 300 um in seven channels.
+  **Fix:** P side and Ci_a spines on the left, N side and Ci_b mirrored on the right; every
+  top-plate track and spine 1.5 um from any other wire; the driven bottom plates grouped.
+- **What:** with the halves regrouped, Ci_a and Ci_b differed by 0.09 % (bound 0.05 %), and
+  Cs/Ci moved by +2 % while TOPP ran beside SBP. **Cause:** tracks ended at each net's last
+  unit, so Ci_a's and Ci_b's wires had different lengths; a top-plate track beside its own
+  bottom plate adds straight to that capacitor. **Fix:** every caps1 track runs the full width
+  of its array, and top plates keep their 1.5 um gaps: Ci_a/Ci_b 0.012 %, Cs/Ci 0.50015.
+- **What:** ota1's CMFB plates TA, BA, TB, BB coupled 18 to 20 fF to each other (CBA is about
+  100 fF). **Cause:** the CMFB capacitors sat above the Miller capacitors, so their plates
+  needed four long adjacent spines. **Fix:** the CMFB capacitors sit right above the switch row
+  and share its channel; A and B groups are separated by empty tracks.
+- **What:** int1_caps ran its .op through ngspice's transient fallback. **Cause:** the dummy
+  MIM units floated. **Fix:** first `.options rshunt=1e12` in the bench; since the dummies are
+  tied to VSS (below) the option is gone.
+- **What:** the first full run stopped with "the deck never uses {vdd}". **Cause:** caps1 has
+  no supply and mirror1's gates swing to VDDD. **Fix:** each such row gives its reason.
+- **What:** `make layout` segfaulted with HOME unset. **Cause:** Magic. **Fix:** the recipe
+  passes HOME="$(HOME)", which is empty then; an empty HOME works.
+- **What:** caps1 LVS failed after VSS became its last port. **Cause:** the layout had no VSS
+  label. **Fix:** a VSS pin on Metal5 at the lower left, on the dummy mesh.
+- **What:** the extracted caps1 had an `untied_substrate` node (TOPP 152 fF, CAB 135 fF, CBB
+  136 fF to it) and every dummy unit on its own floating net. **Cause:** no substrate contact,
+  and the dummies only had their plates joined. **Fix:** a p-tap ring (pSD, contacts, Metal1)
+  round the cell, stacked up to Metal5 from the bottom dummy row and the top main row; every
+  dummy joined in Metal5 (rows bridged, ring columns bridged across the channels) and tied to
+  it.
+- **What:** the 333 fF couplings CAB-RBP, CBB-RBN, RAP-RBP, RAP-SBP were not through the
+  substrate or the dummies. **Cause:** neighbouring 0.3 um Metal3 tracks at 0.3 um spacing over
+  280 um in seven channels (about 0.15 fF/um). RAP-RBP and RAP-SBP are harmless (reference and
+  input plates, all driven in P1). **Fix:** CAB and CBB run between VSS shields, away from the
+  reference plates.
+- **What:** trim nonlinear (trim_lsb 0.255 %, code 16 at 0.508 FS). **Causes:** (1) each trim
+  unit's top plate went down through the trim channel, and the TOPP drops crossed every trim
+  track, which gave 1.1 to 1.9 fF per unit to TOPP plus 8 fF for TP4 next to the TOPP track;
+  (2) neighbouring trim tracks coupled about 42 fF to each other, and an unselected trim net
+  floats (front1 leaves it open), so a selected neighbour dragged it along. **Fix:** trim top
+  plates leave upwards through TopMetal1 to their own channel (TOPP, TOPN between VSS shields),
+  bottom plates downwards to a channel of trim tracks at 1.8 um pitch, each between VSS shields.
+  TOPP-TPk is now 0.29 fF per unit (0.13 fF of it is the device's own fringe) and linear.
+- **What:** Metal5 notch (M5.b) and open dummy top plates in LVS at the upper dummy row.
+  **Cause:** the half plate 1.3905 um is off the 5 nm grid, so a tab drawn from the plate edge
+  missed it by one grid step. **Fix:** every tab overlaps its plate by 0.5 um.
+- **What:** M2.d, M3.d, M4.d, M5.d (area 0.144 um2) at the via stacks of the tap ring and
+  shields. **Cause:** the via pads are 0.3 um squares. **Fix:** 0.4 um pads on stacked metals;
+  the middle shield stack sits between the two middle dummies (rows are not centred on them).
+- **What:** int1_flip asymmetry 0.43 % with only the substrate and dummies fixed (0.099 % with
+  caps1's couplings removed from the netlist, 0.099 % with only its couplings to VSS kept,
+  0.47 % with only the couplings of CAT, CAB, CBT, CBB kept). **Cause:** couplings from the Ci
+  plates to the fixed nets differed between Ci_a and Ci_b (CAT-TOPP 70 fF, CBT-TOPP 11 fF,
+  CAT-SBP 63 fF, CBT-SBP 2 fF): the P side and Ci_a shared the left spines and the neighbouring
+  tracks. **Fix:** VSS shield tracks and spines round CAT, CBT and the CAB/CBB pair
+  (0.112 %), then a main array where every other group has as many Ci_a as Ci_b neighbours,
+  across and up and down (0.100 % at tt, against 0.099 % with caps1's couplings removed).
+  Couplings of CAT and CBT to each fixed net now agree within 0.4 fF (about 9 fF each).
+- **What:** RAP-SBP, RAP-RBP (338 fF) and CAB-CBB (302 fF) remain. **Cause:** neighbouring
+  bottom-plate tracks. Left as they are: the input and reference plates are all driven in P1
+  and SBP/SBN are shorted in P2, and CAB-CBB joins the two outputs and swaps with the mirror.
 
 ## Ports that differ from the architecture's table, and why
-- `clkgen`: CLK RST_N P1 P1B P1E P1EB P1S P1X P2 P2B P2D P2DB CHOP CHOPB MIRA MIRB LATCH RST VDDD
-  VSS. P1S = P1 and not CHOP, P1X = P1 and CHOP gate the input chopper's sampling switches,
-  so front1 needs no logic of its own for them. MIRA/MIRB: the mirror swaps at P2 start while
-  CHOP must stay put from P1 start to P2 end (the comparator's XOR uses it through P2D), so
-  the mirror gets its own orientation, latched from CHOP at P1 fall, as two non-overlapping
-  phases. RST (active high, synchronous release) clears Ci.
-- `front1`: takes P1S/P1X instead of CHOP (see above); its DAC gating (P2D with D or DB) is
-  in front1.
-- `mirror1`, `mirror2`: MIRA/MIRB in place of CHOP/CHOPB, and RST for clearing Ci.
+- `clkgen`: CLK RST_N P1 P1E P1S P1X P2 P2D CHOP MIRA MIRB MIRAE MIRBE LATCH RST VDDD VSS. No
+  complements leave the cell. P1S = P1 and not CHOP and P1X = P1 and CHOP gate the input
+  chopper's sampling switches, so front1 needs no logic of its own for them. MIRA/MIRB drive
+  the mirrors' output-side switches and MIRAE/MIRBE their virtual-ground-side switches, which
+  open first. The orientation is latched from CHOP and passed on after P1 falls, because CHOP
+  must stay put from P1 start to P2 end. RST (active high, released at a P1 fall) clears Ci.
+- `front1`: takes P1S/P1X instead of CHOP; its DAC gating (P2D with D or DB) is in front1.
+- `mirror1`, `mirror2`: MIRA MIRB MIRAE MIRBE in place of CHOP/CHOPB, and RST for clearing Ci.
+- `caps1`, `caps2`: a VSS port for the substrate, the dummy units and the bottom-plate
+  parasitics.
