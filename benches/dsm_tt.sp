@@ -40,6 +40,7 @@ Vibm ibias_s ibias 0
 Cibias ibias 0 1p
 
 * clock and reset
+* wholerun.py lists the CLK edges as a PWL in place of this PULSE (see there)
 Vclk clk_s 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Rclk clk_s clk 50
 Vrst rst_s 0 PWL(0 0 {nrst*tclk - 0.25*tclk} 0 {nrst*tclk - 0.25*tclk + 0.2n} {vddd})

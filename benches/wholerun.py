@@ -35,8 +35,30 @@ def deck(xfs):
         if old not in body:
             raise SystemExit(f"dsm_tt.sp: the line '{old}' was not found")
         body = body.replace(old, new)
+    clk_old = "Vclk clk_s 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})"
+    if clk_old not in body:
+        raise SystemExit(f"dsm_tt.sp: the line '{clk_old}' was not found")
+    body = body.replace(clk_old, clock_pwl(RESET_CYCLES + 259))
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}", body])
+
+
+def clock_pwl(cycles):
+    """CLK as a PWL source with every edge listed once.
+
+    A periodic PULSE source lets ngspice set two breakpoints a few 1e-19 s apart at some
+    period starts, and the run then stops with 'timestep too small'; listed edges cannot."""
+    points = ["0 0"]
+    for k in range(cycles):
+        t0 = k * T
+        points += [f"{t0:.9e} 0", f"{t0 + 0.2e-9:.9e} {{vddd}}", f"{t0 + T / 2:.9e} {{vddd}}",
+                   f"{t0 + T / 2 + 0.2e-9:.9e} 0"]
+    points = points[:1] + points[2:]
+    lines = ["Vclk clk_s 0 PWL("]
+    for i in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[i:i + 8]))
+    lines[-1] += ")"
+    return "\n".join(lines)
 
 
 def read_bits(path, vddd):
