@@ -6,10 +6,11 @@ clkgen testbench
 * moves by up to 0.2 ns and the other figures by less than 0.05 ns.
 .options reltol=1e-3
 
-* drive CLK through 50 ohm and release RST_N in the P2 phase of cycle 1
+* drive CLK through 50 ohm into 1 pF of pin and pad, release RST_N in the P2 phase of cycle 1
 VD vddd 0 {vddd}
 VCK clk_s 0 pulse(0 {vddd} {tc0} 0.2n 0.2n {tper/2-0.2n} {tper})
 RCK clk_s clk 50
+CCK clk 0 1p
 VRS rst_s 0 pwl(0 0 {trel} 0 {trel+0.2n} {vddd})
 RRS rst_s rst_n 50
 

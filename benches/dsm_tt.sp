@@ -39,12 +39,14 @@ Rib ibias_s 0 1Meg
 Vibm ibias_s ibias 0
 Cibias ibias 0 1p
 
-* clock and reset
+* clock and reset through 50 ohm into 1 pF of pin and pad
 * wholerun.py lists the CLK edges as a PWL in place of this PULSE (see there)
 Vclk clk_s 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Rclk clk_s clk 50
+Cclk clk 0 1p
 Vrst rst_s 0 PWL(0 0 {nrst*tclk - 0.25*tclk} 0 {nrst*tclk - 0.25*tclk + 0.2n} {vddd})
 Rrst rst_s rst_n 50
+Crst rst_n 0 1p
 
 Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out chop dsm
 

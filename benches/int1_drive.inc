@@ -24,13 +24,15 @@ Rib ibias 0 1Meg
 Cib ibias 0 1p
 Xbias ibias ib1 ib2 vdda 0 bias
 
-* clock and reset through 50 ohm
+* clock and reset through 50 ohm into 1 pF of pin and pad
 Vck ckp 0 PULSE(0 1 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 Vcg ckg 0 PWL(0 {vddd} {(nclk+0.75)*tclk} {vddd} {(nclk+0.75)*tclk+0.2n} 0)
 Bck ck_s 0 V = v(ckp)*v(ckg)
 Rck ck_s clk 50
+Cck clk 0 1p
 Vrst rst_s 0 PWL(0 0 {(nrst-0.4)*tclk} 0 {(nrst-0.4)*tclk+0.2n} {vddd})
 Rrst rst_s rst_n 50
+Crst rst_n 0 1p
 Xclk clk rst_n p1 p1e p1s p1x p2 p2d chop mira mirb mirae mirbe latch rst vddd 0 clkgen
 
 * defined start (uic): the SC CMFB sense nodes at VCMO, the OTA outputs and inputs at their
