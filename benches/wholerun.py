@@ -19,7 +19,7 @@ WINDOW = 255
 INPUTS = {"pos": 0.5, "neg": -0.5}
 PER_RUN = ["analog_power_mw", "ibias_ua", "y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs",
            "y2_peak_fs"]
-VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ACCOUNT = re.compile(r"^(Accepted timepoints|Rejected timepoints|Transient iterations)\s*=\s*(\d+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
 
