@@ -58,7 +58,8 @@ Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out 
 .ic v(xdut.xint1.vgp)=0.2 v(xdut.xint1.vgn)=0.2 v(xdut.xint2.vgp)=0.2 v(xdut.xint2.vgn)=0.2
 * Trap at reltol 1e-3 on purpose: over 40 cycles it gave the same bits and y peaks as gear at
 * reltol 1e-4; gear at 1e-3 departed from them after 25 cycles and took half again as long.
-.options acct reltol=1e-3 method=trap
+* xmu = 0.4 damps trap's point-to-point ringing, which stopped a 274-cycle run at tt.
+.options acct reltol=1e-3 method=trap xmu=0.4
 .save v(out) v(chop) i(vdda) i(vibm) v(ibias) v(vdda) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 .control

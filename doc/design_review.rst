@@ -1,0 +1,166 @@
+Design review table
+==================
+
+The plan of ``dsm`` was reviewed before any circuit was drawn (DR-1 to DR-14), a second
+review added two cases (R2-1, R2-2), and the first transistor cut was reviewed as a whole
+(RV-1 to RV-8). Each row gives the failing case, its severity, the fix, and the test or run
+that covers it with its latest result. Severity is *high* where the case breaks a locked row
+or the loop, *medium* where it eats a budget or makes a figure untrustworthy, and *low* where
+it costs margin only.
+
+Unless a row says otherwise, the latest result comes from the sign-off run named in the
+README (``make test`` in a fresh clone) at the five corners, on the extracted int1 core
+(ota1, caps1, mirror1) and the schematics of the other cells with their estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, latest result
+   * - DR-1
+     - A Boser-Wooley loop put y1 at 1.5 FS, 5 mV from the output floor and the NMOS window
+       edge; a small offset clipped y1 and collapsed SNDR.
+     - high
+     - Feed-forward loop (y1 <= 0.9 FS), FS 0.2 V, y nodes 0.26 +- 0.10 V, every switch
+       sized for its own node voltage.
+     - ``switch_window`` (row ``switch_budget``): @SWITCH@
+   * - DR-2
+     - Flipping each Ci's plates put the MIM bottom plate on the virtual ground every other
+       cycle, so the pole alternated and folded noise into the band.
+     - high
+     - ``mirror1`` swaps Ci_a and Ci_b between the halves; each MIM keeps its top plate on a
+       virtual ground.
+     - ``int1_flip`` (row ``int1_flip_symmetry``, extracted): @FLIP@
+   * - DR-3
+     - Comparator and OTA offsets land in the high-pass domain and eat the quantizer's range.
+     - medium
+     - Comparator chopped by CHOP; OTA2 pair sized for 1.5 mV, OTA1 for 4 mV (3 sigma).
+     - ``ota_offset`` and ``comp`` mismatch rows (30 samples): @OFFSET@
+   * - DR-4
+     - OTA1 gain falling at the swing ends distorts a signal that y1 carries.
+     - medium
+     - Feed-forward loop, so y1 carries no signal; A0 >= 60 dB at the swing ends kept as a
+       target.
+     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: @A0ENDS@
+   * - DR-5
+     - The SC CMFB node has no DC path, so .ac finds a drifted operating point without an
+       error.
+     - medium
+     - Bench-only DC servo on the CMFB node and a DC-only differential loop; output CM and
+       control node printed.
+     - rows ``ota1_output_cm``, ``ota2_output_cm``, ``ota1_cm_mismatch``,
+       ``ota2_cm_mismatch``: @CM@
+   * - DR-6
+     - A plain mean of 256 bits depends on the start state; CMFB nodes and latches start
+       undefined.
+     - high
+     - RST_N low with CLK running; Ci cleared; comparator reset to v = -1; defined start
+       (.ic) of the CMFB, output and virtual-ground nodes; the single full 255-tap sinc2
+       output is used.
+     - ``dsm_tt`` and ``agree`` print the output CMs at the window start; pytest checks the
+       sinc2 window: @START@
+   * - DR-7
+     - Settling judged against an ideal or a P2-end final value either never enters the band
+       or passes a slow circuit.
+     - high
+     - Final value from the same run with P2 held 2 us (CLK stopped low); settle_ns is the
+       last exit from the band; error at 85 ns printed.
+     - ``int1_settle`` (row ``int1_settling``, extracted): @SETTLE@
+   * - DR-8
+     - int2 loaded int1 during P2, but samples y1 in P1.
+     - medium
+     - Clocked two-phase bench with int2's and the adder's branches on the real phases.
+     - ``int1_settle`` deck (real clkgen, front2, caps2, adder)
+   * - DR-9
+     - The DAC wording moved both sides alike, giving no differential charge.
+     - high
+     - + side halves to VREFP for v = +1 and VREFN for v = -1, - side the complement.
+     - row ``dac_sign`` and the planted fault ``dac_swapped``: @DAC@
+   * - DR-10
+     - OTA1 noise at -88 dBc needed 0.9 mW, over budget.
+     - medium
+     - Noise budget -86 dBc with Cc about 5 pF, OTA1 <= 0.7 mW, total <= 0.95 mW.
+     - ``dsm_tt`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: @POWER@
+   * - DR-11
+     - P2 transfer switches with R_on Cs1 = 7 ns put a pole near beta fu.
+     - medium
+     - P2 path R C <= 1 ns, 7 ns only for P1 sampling.
+     - ``switch_window`` (``tau_p2_ns``, ``tau_dac_ns``) and ``int1_settle``: @TAU@
+   * - DR-12
+     - Split trim caps fell under the MIM minimum.
+     - medium
+     - Unsplit trim caps, one 1.58 um MIM unit for the LSB.
+     - DRC of ``caps1`` (int1 configuration); ``dac_trim`` LSB: @TRIM@
+   * - DR-13
+     - Five corners, whole-modulator runs and trim samples could exceed the CI limit on two
+       cores.
+     - medium
+     - C-only extraction, whole run budget of 10 min CPU, per-bench times recorded.
+     - ``doc/ci-times.md``: @CI@
+   * - DR-14
+     - Power read as a negative current, or a ripple row taken without mismatch.
+     - low
+     - Power = -mean(i(VDDA)) VDDA + IBIAS power; ripple row on the worst PSRR sample.
+     - ``dsm_tt`` (row ``analog_power``): @POWER2@; ripple row waits for the model
+   * - R2-1
+     - The trim could only add reference charge.
+     - high
+     - Fixed halves 0.968 pF, code 16 nominal, range -3.2 % to +3.0 %.
+     - rows ``trim_range_low``, ``trim_range_high``: @TRIMRANGE@; tester cases wait for the
+       tester
+   * - R2-2
+     - A signed DC error lets a gain error cancel between +x and -x.
+     - medium
+     - dc_error_pct_fs is the larger absolute error of the two inputs.
+     - pytest case with a planted -20 % gain error reads 10 %; ``wholerun.py`` uses the same
+       function
+   * - RV-1
+     - The whole transistor run took about an hour and stopped with 'timestep too small'.
+     - high
+     - Lean clkgen and comp, a defined start, one numerical setting; the cause of the
+       collapse found in the circuit.
+     - ``dsm_tt`` and ``agree`` print CPU seconds and time points a cycle: @RUN@
+   * - RV-2
+     - Ideal input sources hide the 24 kohm sampled load of each pin.
+     - medium
+     - Input from 100 ohm and 2 pF a pin in every whole-modulator bench and int1 bench.
+     - ``dsm_tt``, ``agree``, ``int1_settle``, ``int1_flip``, ``dac_trim`` decks
+   * - RV-3
+     - No leaf carried wire loads or MIM bottom-plate parasitics.
+     - medium
+     - Marked wire-load capacitors (CW...) in every undrawn leaf; the int1 core is drawn and
+       extracted.
+     - ``ota1_ac``, ``ota2_ac`` on the real int1 and int2 cells: @PM@
+   * - RV-4
+     - Bench phases, IBIAS and the comparator's common mode were not those of the circuit.
+     - medium
+     - int1 benches take their phases from the real clkgen behind a 50 ohm CLK source; IBIAS
+       from a current source with 1 Mohm; comp bench at 0.20 V.
+     - ``int1_settle``, ``int1_flip``, ``dac_trim``, ``comp`` decks
+   * - RV-5
+     - Virtual-ground and output-side mirror switches opened together, so the output switch's
+       charge reached Ci in proportion to y.
+     - medium
+     - MIRAE/MIRBE open the virtual-ground side first.
+     - ``int1_flip`` pole and ``clkgen`` row ``clock_mirror_early``: @POLE@
+   * - RV-6
+     - clkgen's reset release raced the CHOP flop's master by about 140 ps.
+     - medium
+     - Reset released at a P1 fall.
+     - ``clkgen`` at five corners and 10 mismatch samples: @CLK@
+   * - RV-7
+     - No locked row for the whole circuit at every corner, stability or logic.
+     - high
+     - Lock rows added.
+     - rows ``dc_conversion_corners``, ``ota1_phase_margin``, ``ota2_phase_margin``,
+       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``: @RV7@
+   * - RV-8
+     - int1 benches started from ngspice's transient fallback, so a figure could depend on
+       the start.
+     - medium
+     - Defined start (uic with .ic) and reset cycles; figure rerun with twice the reset.
+     - @RV8@

@@ -208,7 +208,13 @@ measured by the bench named, at the corner named.
   D and DB hold v through the CHOP edge and change only at the decision, when P2D is low.
   The reference pins also got their 2 pF of pin and pad capacitance in the benches (a 10 ohm
   source into a node of a few fF was a needlessly stiff node).
-@WHOLE@
+- **What:** 'timestep too small' remained with the lean comparator, always at node vcmi and
+  exactly at a CLK rise (7.617, 18.75, 20.90 us); a near-ideal VCMI source moved it to 34 us
+  and 100 pF on VCMI to 6.05 us, while the same deck with the CLK pulse delayed by 0.0137 ns ran
+  all 274 cycles. **Cause:** ngspice's periodic PULSE source set two breakpoints about 2e-19 s
+  apart at some period starts, and the run could not step between them. **Fix:** wholerun.py
+  lists every CLK edge in a PWL source, and CLK and RST_N get 1 pF of pin and pad behind their
+  50 ohm (without it the clkgen bench also stopped, at the fs crossed corner, on node clk).
 
 ## int1 benches (int1_settle, int1_flip, dac_trim)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
