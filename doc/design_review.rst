@@ -8,9 +8,10 @@ that covers it with its latest result. Severity is *high* where the case breaks 
 or the loop, *medium* where it eats a budget or makes a figure untrustworthy, and *low* where
 it costs margin only.
 
-Unless a row says otherwise, the latest result comes from the sign-off run named in the
-README (``make test`` in a fresh clone) at the five corners, on the extracted int1 core
-(ota1, caps1, mirror1) and the schematics of the other cells with their estimated wire loads.
+Unless a row says otherwise, the latest result comes from the CI run named in the README
+(``make test`` in a fresh clone, 2026-12-20 15:25 UTC) at the five corners, on the extracted
+int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -27,25 +28,25 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
      - high
      - Feed-forward loop (y1 <= 0.9 FS), FS 0.2 V, y nodes 0.26 +- 0.10 V, every switch
        sized for its own node voltage.
-     - ``switch_window`` (row ``switch_budget``): @SWITCH@
+     - ``switch_window`` (row ``switch_budget``): windows printed at every corner (NMOS to 0.305 V at slow_cold); switch budget 0.72 worst (slow_hot), met
    * - DR-2
      - Flipping each Ci's plates put the MIM bottom plate on the virtual ground every other
        cycle, so the pole alternated and folded noise into the band.
      - high
      - ``mirror1`` swaps Ci_a and Ci_b between the halves; each MIM keeps its top plate on a
        virtual ground.
-     - ``int1_flip`` (row ``int1_flip_symmetry``, extracted): @FLIP@
+     - ``int1_flip`` (row ``int1_flip_symmetry``, extracted): 0.044 % worst (fast_cold), met; pole 0.9997 and 1.0001 at tt on the schematic
    * - DR-3
      - Comparator and OTA offsets land in the high-pass domain and eat the quantizer's range.
      - medium
      - Comparator chopped by CHOP; OTA2 pair sized for 1.5 mV, OTA1 for 4 mV (3 sigma).
-     - ``ota_offset`` and ``comp`` mismatch rows (30 samples): @OFFSET@
+     - ``ota_offset`` and ``comp`` mismatch rows (30 samples): OTA1 -2.38 mV, OTA2 -1.10 mV, comparator -5.30 mV (3 sigma), met
    * - DR-4
      - OTA1 gain falling at the swing ends distorts a signal that y1 carries.
      - medium
      - Feed-forward loop, so y1 carries no signal; A0 >= 60 dB at the swing ends kept as a
        target.
-     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: @A0ENDS@
+     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: 59.2 dB at fast_hot, under the 60 dB target (listed as ota1-budget in signoff/pending); the model's A0(y) is not built
    * - DR-5
      - The SC CMFB node has no DC path, so .ac finds a drifted operating point without an
        error.
@@ -53,7 +54,7 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
      - Bench-only DC servo on the CMFB node and a DC-only differential loop; output CM and
        control node printed.
      - rows ``ota1_output_cm``, ``ota2_output_cm``, ``ota1_cm_mismatch``,
-       ``ota2_cm_mismatch``: @CM@
+       ``ota2_cm_mismatch``: 2.75 and 2.66 mV nominal, -9.38 and 7.86 mV worst of 30 samples, met
    * - DR-6
      - A plain mean of 256 bits depends on the start state; CMFB nodes and latches start
        undefined.
@@ -62,14 +63,14 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
        (.ic) of the CMFB, output and virtual-ground nodes; the single full 255-tap sinc2
        output is used.
      - ``dsm_tt`` and ``agree`` print the output CMs at the window start; pytest checks the
-       sinc2 window: @START@
+       sinc2 window: the whole runs did not give figures in CI (pending); the sinc2 window test passes
    * - DR-7
      - Settling judged against an ideal or a P2-end final value either never enters the band
        or passes a slow circuit.
      - high
      - Final value from the same run with P2 held 2 us (CLK stopped low); settle_ns is the
        last exit from the band; error at 85 ns printed.
-     - ``int1_settle`` (row ``int1_settling``, extracted): @SETTLE@
+     - ``int1_settle`` (row ``int1_settling``, extracted): 62.1 ns worst (fast_hot), met; 47.0 and 47.1 ns at tt with 3 and 6 reset cycles (RV-8 check)
    * - DR-8
      - int2 loaded int1 during P2, but samples y1 in P1.
      - medium
@@ -79,38 +80,38 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
      - The DAC wording moved both sides alike, giving no differential charge.
      - high
      - + side halves to VREFP for v = +1 and VREFN for v = -1, - side the complement.
-     - row ``dac_sign`` and the planted fault ``dac_swapped``: @DAC@
+     - row ``dac_sign`` and the planted fault ``dac_swapped``: dac_sign 1 at every corner, met; the fault turns it to 0 at every corner (caught)
    * - DR-10
      - OTA1 noise at -88 dBc needed 0.9 mW, over budget.
      - medium
      - Noise budget -86 dBc with Cc about 5 pF, OTA1 <= 0.7 mW, total <= 0.95 mW.
-     - ``dsm_tt`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: @POWER@
+     - ``dsm_tt`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: OTA1 0.68 mW, OTA2 0.18 mW, comparator 4 uW, clkgen 21 uW (VDDD) at tt; the whole-run power has no CI figure (pending, 0.79 mW outside CI)
    * - DR-11
      - P2 transfer switches with R_on Cs1 = 7 ns put a pole near beta fu.
      - medium
      - P2 path R C <= 1 ns, 7 ns only for P1 sampling.
-     - ``switch_window`` (``tau_p2_ns``, ``tau_dac_ns``) and ``int1_settle``: @TAU@
+     - ``switch_window`` (``tau_p2_ns``, ``tau_dac_ns``) and ``int1_settle``: tau_p2 0.52 ns, tau_dac 0.46 ns at worst, met
    * - DR-12
      - Split trim caps fell under the MIM minimum.
      - medium
      - Unsplit trim caps, one 1.58 um MIM unit for the LSB.
-     - DRC of ``caps1`` (int1 configuration); ``dac_trim`` LSB: @TRIM@
+     - DRC of ``caps1`` (int1 configuration); ``dac_trim`` LSB: caps1 DRC clean; LSB 0.21 %, codes 0 and 31 at -3.39 % and +3.13 % worst
    * - DR-13
      - Five corners, whole-modulator runs and trim samples could exceed the CI limit on two
        cores.
      - medium
      - C-only extraction, whole run budget of 10 min CPU, per-bench times recorded.
-     - ``doc/ci-times.md``: @CI@
+     - ``doc/ci-times.md``: about 40 min for the CI run on 8 cores, over the 30 min aim; see the CI-time table
    * - DR-14
      - Power read as a negative current, or a ripple row taken without mismatch.
      - low
      - Power = -mean(i(VDDA)) VDDA + IBIAS power; ripple row on the worst PSRR sample.
-     - ``dsm_tt`` (row ``analog_power``): @POWER2@; ripple row waits for the model
+     - ``dsm_tt`` (row ``analog_power``): no CI figure (pending); ripple row waits for the model
    * - R2-1
      - The trim could only add reference charge.
      - high
      - Fixed halves 0.968 pF, code 16 nominal, range -3.2 % to +3.0 %.
-     - rows ``trim_range_low``, ``trim_range_high``: @TRIMRANGE@; tester cases wait for the
+     - rows ``trim_range_low``, ``trim_range_high``: -3.39 % and +3.13 % worst, met; tester cases wait for the
        tester
    * - R2-2
      - A signed DC error lets a gain error cancel between +x and -x.
@@ -123,7 +124,7 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
      - high
      - Lean clkgen and comp, a defined start, one numerical setting; the cause of the
        collapse found in the circuit.
-     - ``dsm_tt`` and ``agree`` print CPU seconds and time points a cycle: @RUN@
+     - ``dsm_tt`` and ``agree`` print CPU seconds and time points a cycle: lean clkgen (104 MOS) and comp (46 MOS), about 130 time points a cycle; the runs still stop with 'timestep too small' at some corners and exceed 10 min of CPU (open, signoff/pending)
    * - RV-2
      - Ideal input sources hide the 24 kohm sampled load of each pin.
      - medium
@@ -134,7 +135,7 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
      - medium
      - Marked wire-load capacitors (CW...) in every undrawn leaf; the int1 core is drawn and
        extracted.
-     - ``ota1_ac``, ``ota2_ac`` on the real int1 and int2 cells: @PM@
+     - ``ota1_ac``, ``ota2_ac`` on the real int1 and int2 cells: PM 63.2 and 72.7 deg, CM PM 70.5 and 48.0 deg worst, met
    * - RV-4
      - Bench phases, IBIAS and the comparator's common mode were not those of the circuit.
      - medium
@@ -146,21 +147,21 @@ README (``make test`` in a fresh clone) at the five corners, on the extracted in
        charge reached Ci in proportion to y.
      - medium
      - MIRAE/MIRBE open the virtual-ground side first.
-     - ``int1_flip`` pole and ``clkgen`` row ``clock_mirror_early``: @POLE@
+     - ``int1_flip`` pole and ``clkgen`` row ``clock_mirror_early``: early phase leads by 0.45 ns or more, break 0.29 ns or more after P1 falls; pole 0.9997 / 1.0001 at tt
    * - RV-6
      - clkgen's reset release raced the CHOP flop's master by about 140 ps.
      - medium
      - Reset released at a P1 fall.
-     - ``clkgen`` at five corners and 10 mismatch samples: @CLK@
+     - ``clkgen`` at five corners and 10 mismatch samples: every clkgen row met at the five corners and in 10 mismatch samples
    * - RV-7
      - No locked row for the whole circuit at every corner, stability or logic.
      - high
      - Lock rows added.
      - rows ``dc_conversion_corners``, ``ota1_phase_margin``, ``ota2_phase_margin``,
-       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``: @RV7@
+       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``: phase-margin rows met; dc_conversion_corners pending
    * - RV-8
      - int1 benches started from ngspice's transient fallback, so a figure could depend on
        the start.
      - medium
      - Defined start (uic with .ic) and reset cycles; figure rerun with twice the reset.
-     - @RV8@
+     - int1 benches start from uic with initial conditions and 3 reset cycles; int1_settle gives 47.0 ns with 3 and 47.1 ns with 6 reset cycles (one run each, outside CI)

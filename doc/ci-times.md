@@ -1,22 +1,33 @@
-# CI times (DR-13)
+# CI times
 
-Per-bench wall time of one run at tt, measured with `signoff sim signoff/dsm.toml BENCH
---corner tt --samples 0` on the 8-core machine of this session, four benches at a time beside
-one dsm_tt run (so each figure is under load). The sign-off runs each bench at every corner
-its rows name, and ota1_psrr for 30 samples.
+The figures below come from one `.ci/run` in a fresh clone on this 8-core machine, started
+2026-12-20 15:25 UTC on commit 66f16f5, and from whole-modulator runs made outside CI the same
+day (named as such). A later machine may have only two cores; a two-core run was not tried.
 
-| bench | one run at tt | runs in a sign-off |
+## Whole-modulator runs
+
+| run | cycles | time points a cycle | rejected | Newton iterations a point | CPU |
+|---|---|---|---|---|---|
+| first cut, tt (the review of the first cut) | 20 | 457 | 21 % | 4.1 | about 15 s a cycle |
+| lean clkgen, first-cut comp, gear reltol 1e-4, tt (outside CI) | 40 | 492 | 28 % | 5.1 | 10.7 s a cycle |
+| same, trap reltol 1e-3, tt (outside CI) | 40 | 119 | 21 % | 5.9 | 2.4 s a cycle |
+| lean clkgen and comp, trap reltol 1e-3, slow_cold, +0.5 FS (outside CI) | 274 | 129 | 20 % | 5.7 | 1232 s (20.5 min) |
+| lean clkgen and comp, trap xmu 0.4, tt, in CI | 274 | - | - | - | stopped by the 25 min bench limit after more than 16 min of CPU |
+
+The budget is 10 min of CPU for a 322-cycle run at every corner. It is missed by a factor of
+about two; `signoff/pending` lists the rows that depend on these runs.
+
+## Bench times in the CI run
+
+| bench | runs | wall time of one run |
 |---|---|---|
-| switch_window | 4.9 s | 5 corners |
-| ota1_ac | 8.4 s | 5 corners |
-| ota1_psrr | 1.1 s | 30 samples at tt |
-| ota2_ac | 4.8 s | 5 corners |
-| comp | 190 s | 5 corners |
-| clkgen | 128 s | 5 corners |
-| int1_settle | 61 s | 5 corners |
-| int1_flip | 48 s (before it was cut to cycle 9) | 5 corners |
-| dac_trim | 63 s | 5 corners |
-| dsm_tt | about 40 min in the CI run of commit 4e5d5e0 (six ngspice runs side by side: two inputs in three settings; the longest, gear with a 1 ns limit, sets the time) | tt |
+| switch_window | 5 corners | about 5 s |
+| ota1_ac, ota2_ac | 5 corners each | about 20 s |
+| ota1_psrr, ota_offset | 30 samples each | 1 to 2 s |
+| clkgen | 5 corners, 10 samples | about 15 s |
+| comp | 5 corners, 30 samples | 6 to 43 s |
+| int1_settle, int1_flip, dac_trim | 5 corners each | 1 to 4 min |
+| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each | up to the 25 min limit |
+| int1 configuration (DRC, LVS, extraction, rows) | once | about 25 s |
 
-Whole `.ci/run` on this machine: about 58 minutes (the CI run of commit 4e5d5e0, 08:03 to 09:01 UTC; dsm_tt, whose limit is 60 minutes: its longest run, +0.5 FS in gear with a 1 ns limit, took about 56 minutes). The architecture's budget is 90 minutes on 2 cores;
-a 2-core run was not tried.
+@TOTAL@

@@ -215,6 +215,15 @@ measured by the bench named, at the corner named.
   apart at some period starts, and the run could not step between them. **Fix:** wholerun.py
   lists every CLK edge in a PWL source, and CLK and RST_N get 1 pF of pin and pad behind their
   50 ohm (without it the clkgen bench also stopped, at the fs crossed corner, on node clk).
+- **Open:** the collapse is not gone. With the PWL clock and trap damped to xmu = 0.4, runs
+  still stop with 'timestep too small' at node vcmi, now about 3 ns after a CLK rise (when P1E
+  closes front1's top-plate switches onto VCMI while P1S/P1X move the Cs1 bottom plates): at tt
+  once at 19.34 us (before the damping), in CI at slow_hot (2.35 us) and fast_cold (14.8 us).
+  The step shrinks to 2.4e-19 s, so it is a Newton failure at one instant, not a truncation
+  error. Recorded attempts: (1) the lean clkgen and comp, the defined start and the pin
+  capacitances; (2) CLK edges listed in a PWL; (3) trap damping. Runs that got through read
+  the DC inputs within 0.3 % of FS (slow_cold: +0.4985 and -0.4985 FS). Next to try: the
+  order in which P1E and P1S/P1X close, and the VCMI switches' sizes.
 
 ## int1 benches (int1_settle, int1_flip, dac_trim)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
@@ -313,6 +322,29 @@ measured by the bench named, at the corner named.
 - **What:** RAP-SBP, RAP-RBP (338 fF) and CAB-CBB (302 fF) remain. **Cause:** neighbouring
   bottom-plate tracks. Left as they are: the input and reference plates are all driven in P1
   and SBP/SBN are shorted in P2, and CAB-CBB joins the two outputs and swaps with the mirror.
+
+## Crossed corners (make crossed, outside CI)
+Each block's short bench ran once at six crossings of the specification's ranges, on the
+extracted int1 core: slow and cold at the high supply (ss, -20 C, 1.26 V), fast and hot at the
+low supply (ff, 85 C, 1.14 V), slow transistors with fast passives (ss, -20 C, 1.14 V, res and
+cap bcs), fast transistors with slow passives (ff, 85 C, 1.26 V, wcs), and the mixed processes
+sf and fs at 1.2 V and 27 C (`benches/crossed.toml`). The ota1_ac, ota2_ac, int1_settle and
+dac_trim runs were made before the adder's P2 reset changed (their adder is a load in P2 only).
+
+| bench | worst figure over the six crossings | where | bar |
+|---|---|---|---|
+| switch_window | switch budget 0.65 | ss, fast passives | <= 1 |
+| ota1_ac | A0 61.3 dB, PM 63.2 deg, CM PM 70.4 deg, CM error 2.96 mV | ff, 1.14 V, 85 C | 60 dB, 60 deg, 45 deg, 5 mV |
+| ota2_ac | PM 72.6 deg, CM PM 47.8 deg, CM error 2.74 mV | ff, 1.14 V, 85 C | 60 deg, 45 deg, 5 mV |
+| int1_settle | 63.0 ns | ff, 1.14 V, 85 C | 85 ns |
+| dac_trim | code 0 -3.39 %, code 31 +3.14 %, DAC sign right | ss, cold, 1.26 V | <= -3.1 %, >= 2.9 % |
+| clkgen | non-overlap 2.29 ns, every sequence flag 1 | ff, 1.14 V, 85 C | 2 ns |
+| comp | @COMPX@ | | 5 ns at slow_cold |
+
+- **What failed:** the clkgen bench stopped at fs with 'timestep too small' on node clk at the
+  first P1 rise. **Cause:** the 50 ohm CLK source drove a node of a few fF. **Fix:** 1 pF of
+  pin and pad on CLK and RST_N in every bench; the fs run then passes (non-overlap 2.58 ns).
+  Nothing else missed a row at a crossing.
 
 ## Ports that differ from the architecture's table, and why
 - `clkgen`: CLK RST_N P1 P1E P1S P1X P2 P2D CHOP MIRA MIRB MIRAE MIRBE LATCH RST VDDD VSS. No
