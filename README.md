@@ -68,7 +68,7 @@ the five corners (tt; slow_cold ss 1.14 V -20 C; slow_hot ss 1.14 V 85 C; fast_h
 
 | row (locked unless marked) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| dc_conversion, dc_conversion_corners | <= 1 % FS | no figure in CI: runs stopped ('timestep too small') or ran past the 25 min bench limit; 0.29 % at slow_cold outside CI | all | pending |
+| dc_conversion, dc_conversion_corners | <= 1 % FS | no figure in CI: runs stopped ('timestep too small') or ran past the bench limit; 0.29 % at slow_cold outside CI | all | pending |
 | analog_power | <= 1.5 mW | no figure in CI; 0.79 mW at tt outside CI (first-cut comparator) | tt | pending |
 | ota1_dc_gain (extracted) | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | met |
 | int1_settling (extracted core, real clkgen phases) | <= 85 ns | 62.1 ns | fast_hot | met |
@@ -98,7 +98,7 @@ Block figures from the same run (tt; worst corner in brackets): OTA1 on its extr
 fast_hot), 0.18 mW; comparator decision 3.1 ns at 1 mV (4.0, slow_cold), offset 1.7 mV sigma;
 non-overlap 2.7 ns (2.18, fast_cold), P2D 5.6 ns after P2 (4.6 to 6.9 over the corners).
 A whole-modulator run costs about 130 time points and 5.7 Newton iterations a cycle. In CI the
-tt runs had used over 16 min of CPU when the 25 min bench limit stopped them; a slow_cold run
+tt runs had used over 16 min of CPU when the bench limit (then 25 min) stopped them; the limit is now 12 min, after the 10 min budget; a slow_cold run
 outside CI took 20.5 min; the budget is 10 min (see `doc/ci-times.md`).
 
 ## Set-up

@@ -12,7 +12,7 @@ day (named as such). A later machine may have only two cores; a two-core run was
 | lean clkgen, first-cut comp, gear reltol 1e-4, tt (outside CI) | 40 | 492 | 28 % | 5.1 | 10.7 s a cycle |
 | same, trap reltol 1e-3, tt (outside CI) | 40 | 119 | 21 % | 5.9 | 2.4 s a cycle |
 | lean clkgen and comp, trap reltol 1e-3, slow_cold, +0.5 FS (outside CI) | 274 | 129 | 20 % | 5.7 | 1232 s (20.5 min) |
-| lean clkgen and comp, trap xmu 0.4, tt, in CI | 274 | - | - | - | stopped by the 25 min bench limit after more than 16 min of CPU |
+| lean clkgen and comp, trap xmu 0.4, tt, in CI | 274 | - | - | - | stopped by the bench limit (then 25 min) after more than 16 min of CPU |
 
 The budget is 10 min of CPU for a 322-cycle run at every corner. It is missed by a factor of
 about two; `signoff/pending` lists the rows that depend on these runs.
@@ -27,7 +27,10 @@ about two; `signoff/pending` lists the rows that depend on these runs.
 | clkgen | 5 corners, 10 samples | about 15 s |
 | comp | 5 corners, 30 samples | 6 to 43 s |
 | int1_settle, int1_flip, dac_trim | 5 corners each | 1 to 4 min |
-| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each | up to the 25 min limit |
+| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each | up to the bench limit (25 min in that run, 12 min since) |
 | int1 configuration (DRC, LVS, extraction, rows) | once | about 25 s |
 
-@TOTAL@
+The whole `.ci/run` took 43 minutes (15:25 to 16:08 UTC), over the 30 minute aim: the
+whole-modulator benches ran to their 25 minute limit and the planted DAC fault reran dac_trim at
+five corners in 13 minutes. With the bench limit at 12 minutes the whole-modulator benches end
+earlier; that run was not repeated in this session.
