@@ -338,13 +338,17 @@ dac_trim runs were made before the adder's P2 reset changed (their adder is a lo
 | ota2_ac | PM 72.6 deg, CM PM 47.8 deg, CM error 2.74 mV | ff, 1.14 V, 85 C | 60 deg, 45 deg, 5 mV |
 | int1_settle | 63.0 ns | ff, 1.14 V, 85 C | 85 ns |
 | dac_trim | code 0 -3.39 %, code 31 +3.14 %, DAC sign right | ss, cold, 1.26 V | <= -3.1 %, >= 2.9 % |
-| clkgen | non-overlap 2.29 ns, every sequence flag 1 | ff, 1.14 V, 85 C | 2 ns |
-| comp | @COMPX@ | | 5 ns at slow_cold |
+| clkgen | non-overlap 2.29 ns, every sequence flag 1 at five crossings; at ss, -20 C, 1.26 V the run stopped | ff, 1.14 V, 85 C | 2 ns |
+| comp | delay 3.21 ns, hysteresis 0.059 mV at five crossings; at ss with fast passives the bench stopped: its 1 mV decision went the wrong way | fs; ff, 1.14 V, 85 C | 5 ns, 1 mV |
 
 - **What failed:** the clkgen bench stopped at fs with 'timestep too small' on node clk at the
   first P1 rise. **Cause:** the 50 ohm CLK source drove a node of a few fF. **Fix:** 1 pF of
   pin and pad on CLK and RST_N in every bench; the fs run then passes (non-overlap 2.58 ns).
-  Nothing else missed a row at a crossing.
+- **Open:** with the pin capacitance in place, the clkgen bench stops the same way at ss,
+  -20 C, 1.26 V (node clk, at the first P1 rise after the reset release, where the reset
+  latches take RST_N), and the comp bench at ss with best-case passives read a 1 mV decision
+  the wrong way. Neither is mended yet; both stand in `signoff/pending` (crossed-corners).
+  The comp and clkgen runs were made with the final cells; nothing else missed a row.
 
 ## Ports that differ from the architecture's table, and why
 - `clkgen`: CLK RST_N P1 P1E P1S P1X P2 P2D CHOP MIRA MIRB MIRAE MIRBE LATCH RST VDDD VSS. No
