@@ -10,7 +10,8 @@
 * code 16) and the next stage on y1 (front2 with caps2, the adder), so the feedback factor (about
 * 0.6), the switch resistances and every plate and wire parasitic of the cells are those of the
 * real phase. XS: Ci 16 pF from each output back to the opposite virtual ground, Cs1 8 pF +
-* Cref1 2 pF + 0.7 pF to ground, 1 pF on each output. The open-loop instances carry 7 pF from each output to ground.
+* Cref1 2 pF + 0.7 pF to ground, 1 pF on each output. The open-loop instances carry 7 pF from
+* each output to ground.
 *
 * Bench-only DC paths (design review DR-5), none acts at the measured frequencies:
 * - DC-only differential loop: the differential output minus its target is fed back to the

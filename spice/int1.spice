@@ -3,7 +3,8 @@
 * P1: Cs1 samples the chopped input u (bottom plate, P1S/P1X), top plates at VCMI (P1E);
 *     the DAC halves precharge (A to VREFP, B to VREFN).
 * P2: Cs1 bottoms shorted, top plates to the virtual grounds VGP/VGN; the mirror swaps Ci_a and
-*     Ci_b (MIRAE/MIRBE early on the virtual-ground side, MIRA/MIRB, at P2 start); at P2D the DAC halves and selected trim caps move by v.
+*     Ci_b at P2 start (MIRAE/MIRBE open the virtual-ground side first, then MIRA/MIRB); at
+*     P2D the DAC halves and selected trim caps move by v.
 * SBP/SBN (Cs1 bottom plates) carry u in P1 and feed the adder's u branch.
 .subckt int1 INP INN Y1P Y1N SBP SBN VCMI VCMO VREFP VREFN IB P1 P1E P1S P1X P2 P2D MIRA MIRB
 + MIRAE MIRBE RST D DB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VDDD VSS
