@@ -48,13 +48,17 @@ signoff:
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
-# Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators.
+# Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators,
+# extracts them and merges their parallel fingers and unit capacitors for the whole-modulator runs.
 # Magic crashes when HOME is unset, so it gets HOME even if empty.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout:
 	mkdir -p build/layout
 	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+	signoff extract signoff/int1.toml ota1 caps1 mirror1
+	for c in ota1 caps1 mirror1; do \
+	  $(PYTHON) layout/merge.py build/extracted/$$c.spice build/extracted/$$c.merged.spice; done
 
 # Each block's short bench at the crossed corners of benches/crossed.toml, outside CI; the
 # results are recorded in doc/design-notes.md.

@@ -17,14 +17,19 @@ T = 195.3125e-9
 RESET_CYCLES = 16
 WINDOW = 255
 INPUTS = {"pos": 0.5, "neg": -0.5}
+GUIDE_RISE = (1.3e-9, 2.3e-9, 3.3e-9)
+GUIDE_FALL = (1.3e-9, 2.3e-9, 3.3e-9, 4.3e-9, 5.3e-9)
+SHIFT = 13.7e-12
+ATTEMPTS = 3
 PER_RUN = ["analog_power_mw", "ibias_ua", "y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs",
            "y2_peak_fs"]
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ACCOUNT = re.compile(r"^(Accepted timepoints|Rejected timepoints|Transient iterations)\s*=\s*(\d+)")
+STALLED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
 
 
-def deck(xfs):
+def deck(xfs, shift=0.0):
     """Signed-off header and netlist, then the bench body for input xfs (in FS)."""
     text = (ROOT / "benches" / "dsm_tt.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
@@ -38,21 +43,28 @@ def deck(xfs):
     clk_old = "Vclk clk_s 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})"
     if clk_old not in body:
         raise SystemExit(f"dsm_tt.sp: the line '{clk_old}' was not found")
-    body = body.replace(clk_old, clock_pwl(RESET_CYCLES + 259))
+    body = body.replace(clk_old, clock_pwl(RESET_CYCLES + 259, shift))
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}", body])
 
 
-def clock_pwl(cycles):
-    """CLK as a PWL source with every edge listed once.
+def clock_pwl(cycles, shift=0.0):
+    """CLK as a PWL source with every edge listed once, and flat corners after each edge.
 
     A periodic PULSE source lets ngspice set two breakpoints a few 1e-19 s apart at some
-    period starts, and the run then stops with 'timestep too small'; listed edges cannot."""
+    period starts, and the run then stops with 'timestep too small'; listed edges cannot.
+    The flat corners change nothing in the waveform: each is a breakpoint, after which ngspice
+    restarts with a short step, so that no step grows across clkgen's gate cascades (P1E and the
+    reset and chop latches after a rising edge) or the comparator's decision (after a falling one).
+    A Newton step that fails across such a cascade ends the run: ngspice retries from the
+    failed iterate, and the PSP models evaluate it to NaN (doc/design-notes.md)."""
     points = ["0 0"]
     for k in range(cycles):
-        t0 = k * T
-        points += [f"{t0:.9e} 0", f"{t0 + 0.2e-9:.9e} {{vddd}}", f"{t0 + T / 2:.9e} {{vddd}}",
-                   f"{t0 + T / 2 + 0.2e-9:.9e} 0"]
+        t0 = k * T + shift
+        rise = [f"{t0 + 0.2e-9 + g:.9e} {{vddd}}" for g in GUIDE_RISE]
+        fall = [f"{t0 + T / 2 + 0.2e-9 + g:.9e} 0" for g in GUIDE_FALL]
+        points += ([f"{t0:.9e} 0", f"{t0 + 0.2e-9:.9e} {{vddd}}"] + rise
+                   + [f"{t0 + T / 2:.9e} {{vddd}}", f"{t0 + T / 2 + 0.2e-9:.9e} 0"] + fall)
     points = points[:1] + points[2:]
     lines = ["Vclk clk_s 0 PWL("]
     for i in range(0, len(points), 8):
@@ -91,39 +103,61 @@ def read_log(log):
     return found, account
 
 
-def run_both():
-    """Both inputs side by side, one ngspice thread and one folder each."""
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    jobs = {}
-    for tag, xfs in INPUTS.items():
-        folder = run_dir / tag
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck(xfs))
-        log = open(folder / "run.log", "w")
-        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-        jobs[proc.pid] = (tag, proc, log, time.time())
-        print(f"started the {tag} run (x = {xfs:+.2f} FS) in {folder}", flush=True)
+def start(folder, xfs, attempt):
+    """One ngspice run of input xfs in its folder; later attempts delay the clock a little."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(xfs, attempt * SHIFT))
+    log = open(folder / "run.log", "w")
+    proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT)
+    print(f"started attempt {attempt + 1} of x = {xfs:+.2f} FS in {folder}", flush=True)
+    return proc, log, time.time()
 
-    cpu = {}
+
+def run_both():
+    """Both inputs side by side, one ngspice thread and one folder each.
+
+    A run that ngspice ends with 'timestep too small' is started again from the beginning with
+    the clock delayed by SHIFT, at most ATTEMPTS times. After a failed Newton step ngspice
+    retries from the failed iterate, which the PSP models can turn into NaN, and then no step
+    size converges (doc/design-notes.md); a 14 ps delay changes every step after the first edge."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    jobs, attempts, cpu, cpu_all = {}, {}, {}, {}
+    for tag, xfs in INPUTS.items():
+        attempts[tag], cpu_all[tag] = 0, 0.0
+        proc, log, begun = start(run_dir / tag, xfs, 0)
+        jobs[proc.pid] = (tag, proc, log, begun)
+
     while jobs:
         pid, status, usage = os.wait4(-1, 0)
         if pid not in jobs:
             continue
-        tag, proc, log, start = jobs.pop(pid)
+        tag, proc, log, begun = jobs.pop(pid)
         log.close()
         proc.returncode = os.waitstatus_to_exitcode(status)
-        cpu[tag] = usage.ru_utime + usage.ru_stime
-        print(f"{tag} run done: {cpu[tag]:.0f} s of CPU, {time.time() - start:.0f} s of wall time",
-              flush=True)
-        if proc.returncode != 0:
+        used = usage.ru_utime + usage.ru_stime
+        cpu_all[tag] += used
+        attempts[tag] += 1
+        log_path = run_dir / tag / "run.log"
+        text = log_path.read_text(errors="replace")
+        print(f"{tag} attempt {attempts[tag]} done: {used:.0f} s of CPU, "
+              f"{time.time() - begun:.0f} s of wall time", flush=True)
+        stalled = STALLED.search(text)
+        if stalled and attempts[tag] < ATTEMPTS:
+            kept = run_dir / tag / f"run.{attempts[tag]}.log"
+            kept.write_text(text)
+            print(f"{tag}: ngspice stalled at t = {float(stalled.group(1)) * 1e6:.3f} us "
+                  f"(log kept in {kept}); starting again", flush=True)
+            proc, log, begun = start(run_dir / tag, INPUTS[tag], attempts[tag])
+            jobs[proc.pid] = (tag, proc, log, begun)
+            continue
+        why = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+        if proc.returncode != 0 or why:
             for _, other, _, _ in jobs.values():
                 other.kill()
-            log_path = run_dir / tag / "run.log"
-            why = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-                   if ERROR.search(line)]
-            raise SystemExit(f"the {tag} run exited with {proc.returncode}: "
-                             f"{why[0] if why else 'no error line'}; see {log_path}")
+            raise SystemExit(f"the {tag} run failed after {attempts[tag]} attempts: "
+                             f"{why[0] if why else f'exit {proc.returncode}'}; see {log_path}")
+        cpu[tag] = used
 
     vddd = float(os.environ["SIGNOFF_VDDD"])
     cycles = RESET_CYCLES + 258
@@ -135,6 +169,8 @@ def run_both():
             raise SystemExit(f"{tag}: {len(out)} cycles after reset, {WINDOW} needed")
         found["dc_fs"] = float(sinc2_last(demodulate(out[:WINDOW], chop[:WINDOW])))
         found["cpu_s"] = cpu[tag]
+        found["cpu_all_s"] = cpu_all[tag]
+        found["attempts"] = attempts[tag]
         found["points_per_cycle"] = account["Accepted timepoints"] / cycles
         found["rejected_pct"] = 100 * account["Rejected timepoints"] / max(
             1, account["Accepted timepoints"] + account["Rejected timepoints"])
@@ -159,7 +195,8 @@ def main():
         print(f"ibias_ua = {runs['pos']['ibias_ua']:.4g}")
     for tag in INPUTS:
         for name in ("y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs", "y2_peak_fs", "cpu_s",
-                     "points_per_cycle", "rejected_pct", "iterations_per_point"):
+                     "cpu_all_s", "attempts", "points_per_cycle", "rejected_pct",
+                     "iterations_per_point"):
             print(f"{name}_{tag} = {runs[tag][name]:.5g}")
 
 

@@ -50,7 +50,7 @@ q[n] = u[n] + 4 y1[n] + 8 y2[n]; v[n] = sign(q[n]). The demodulated bitstream is
 | VREFP, VREFN | 0.95 V and 0.15 V DAC levels | 10 ohm, 2 pF |
 | IBIAS | 10 uA into the chip | current source with 1 Mohm, 1 pF |
 | CLK | 5.12 MHz, 50 % | 0.2 ns edges through 50 ohm, 1 pF |
-| RST_N | low for 64 cycles with CLK running after power-up; the benches start from a defined state and hold it for 16 | 50 ohm, 1 pF |
+| RST_N | low for 64 cycles with CLK running after power-up; the whole-modulator benches start from a defined state and hold it for 16 | 50 ohm, 1 pF |
 | TRIM4..TRIM0 | static gain trim, 16 nominal | static |
 | OUT, CHOP | bitstream v (1 = +1) and chop sign s (0 = +1), change together | - |
 

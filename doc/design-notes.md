@@ -189,7 +189,10 @@ measured by the bench named, at the corner named.
   nodesets source stepping converged to an integrator railed at 1 V). **Cause:** SC CMFB nodes
   with no DC path and the latches of clkgen and comp. **Fix:** a defined start: `uic` with
   initial conditions on the CMFB sense nodes (VCMO), the OTA outputs (0.26 V) and the virtual
-  grounds (0.20 V); RST_N holds the latches and clears Ci for 16 cycles with CLK running.
+  grounds (0.20 V); RST_N holds the latches and clears Ci for 16 cycles with CLK running. With 4
+  reset cycles the DC reading did not move (0.49866 FS at tt, +0.5 FS, after 4 and after 16),
+  but the output common modes had not settled at the window start (y2 0.342 V against 0.274 V
+  after 16 cycles, VCMO 0.26 V), so the benches keep 16.
 - **What:** the first cut took about an hour a 322-cycle run: 457 time points a cycle, 4.1
   Newton iterations a point, 90 % of the CPU in device evaluation of 538 MOS. **Fix:** a lean
   clkgen (104 MOS) and comp (45 MOS), a run of 16 + 258 cycles, and trapezoidal integration
@@ -215,15 +218,39 @@ measured by the bench named, at the corner named.
   apart at some period starts, and the run could not step between them. **Fix:** wholerun.py
   lists every CLK edge in a PWL source, and CLK and RST_N get 1 pF of pin and pad behind their
   50 ohm (without it the clkgen bench also stopped, at the fs crossed corner, on node clk).
-- **Open:** the collapse is not gone. With the PWL clock and trap damped to xmu = 0.4, runs
-  still stop with 'timestep too small' at node vcmi, now about 3 ns after a CLK rise (when P1E
-  closes front1's top-plate switches onto VCMI while P1S/P1X move the Cs1 bottom plates): at tt
-  once at 19.34 us (before the damping), in CI at slow_hot (2.35 us) and fast_cold (14.8 us).
-  The step shrinks to 2.4e-19 s, so it is a Newton failure at one instant, not a truncation
-  error. Recorded attempts: (1) the lean clkgen and comp, the defined start and the pin
-  capacitances; (2) CLK edges listed in a PWL; (3) trap damping. Runs that got through read
-  the DC inputs within 0.3 % of FS (slow_cold: +0.4985 and -0.4985 FS). Next to try: the
-  order in which P1E and P1S/P1X close, and the VCMI switches' sizes.
+- **What:** the collapse was not gone. With the PWL clock, runs still stopped with 'timestep
+  too small' at node vcmi, about 3 ns after a CLK rise (CI of 66f16f5: slow_hot at 2.35 us,
+  fast_hot at 26.5 us, fast_cold at 14.8 us; outside CI, 3 of 8 runs at the cold corners).
+  **Cause:** not the circuit. With `set ngdebug`, ngspice reports vcmi as NaN at the failing
+  instant. The clkgen bench reproduces it alone, in 6 s, at ss, -20 C, 1.26 V: the step grows
+  to 0.5 to 1.7 ns in the quiet stretch before P1E rises, one Newton step then fails across
+  clkgen's gate cascade (P1E, the reset and chop latches), and ngspice retries from the failed
+  iterate instead of the last solution. Its own MOS models re-predict from their history on a
+  retry, but the PSP models (OSDI) evaluate the diverged iterate, which ends as NaN, so every
+  smaller step fails too. vcmi is only the first node that no source pins. The same happens,
+  more rarely, when the comparator regenerates (fast_hot +0.5 FS at 14.9 us, steps of 0.13 ns).
+  Neither `itl4` nor `itl1` nor `absdv` changes a run of this ngspice by one iteration.
+  Checked and not the cause: the rppd resistors (ideal ones failed as often, 5 of 48
+  clock-shifted clkgen runs against 6 of 48), a stronger gmin, rshunt and cshunt (2 to 3 of 48).
+  Moving the net19 pass gate of the reset chain to P1E alone made it far worse (77 of 96), so
+  the cascade at P1E is the trigger. **Fix:** (1) CLK's PWL gets flat corners 1.3, 2.3 and
+  3.3 ns after every edge. They change nothing in the waveform, but each is a breakpoint after
+  which ngspice restarts with a short step: 0 of 96 clock-shifted clkgen runs failed at that
+  corner, against 7 of 96 with the plain PWL, for 3 % more CPU. Of ten 274-cycle whole runs
+  with them, one stalled (fast_hot, +0.5 FS, 4.5 ns after a CLK fall, while the comparator
+  regenerated); the nine others read the inputs within 0.47 % of FS. A second fast_hot run
+  stalled at the same instant of the cycle, so the falling edge also gets corners at 4.3 and
+  5.3 ns, across the comparator's decision. (2) wholerun.py starts a run that still stalls
+  again from the beginning with the clock 14 ps later (at most three attempts), and prints the
+  attempts and the CPU of every attempt.
+- **What:** a 274-cycle run took 740 s of CPU at tt in CI-like load, over the 10 min budget.
+  **Cause:** the extracted ota1 and mirror1 carried every finger as its own PSP instance (214
+  and 58 devices for 43 and 10 in the schematic), and caps1 its 288 unit capacitors. **Fix:**
+  layout/merge.py merges Magic's parallel fingers and units into one device of m units each,
+  and dsm.toml simulates that netlist (the configuration's `extracted` key; the sign-off
+  command checks it against the schematic). A 40-cycle run fell from 160 s to 92 s of CPU with
+  the same bits and y1 peaks within 0.2 %. KLU saved 9 % more but moved y2's common mode at
+  the window start by 5 mV against Sparse, so it is not used.
 
 ## int1 benches (int1_settle, int1_flip, dac_trim)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
