@@ -2,13 +2,40 @@ clkgen testbench
 .param tper=195.3125n tc0=20n trel={20n+1.71*195.3125n}
 .csparam tper=195.3125n tc0=20n trel={20n+1.71*195.3125n} ncyc=10
 
-* Run at the whole modulator's tolerance to keep the bench short. At reltol=1e-4 the P2D delay
-* moves by up to 0.2 ns and the other figures by less than 0.05 ns.
-.options reltol=1e-3
+* The bench runs at the sign-off tolerance (reltol 1e-4) on purpose. At the whole modulator's 1e-3
+* it stopped with NaN at the reset release in 5 of 11 runs at ss, 1.14 V, fast passives, -20.5 to
+* -19.5 C.
+
+* digital supply
+VD vddd 0 {vddd}
 
 * drive CLK through 50 ohm into 1 pF of pin and pad, release RST_N in the P2 phase of cycle 1
-VD vddd 0 {vddd}
-VCK clk_s 0 pulse(0 {vddd} {tc0} 0.2n 0.2n {tper/2-0.2n} {tper})
+* The PWL lists every edge of the run (ncyc = 10) with flat corners 1.3, 2.3 and 3.3 ns after it.
+* Each corner is a breakpoint, so ngspice restarts with a short step ahead of clkgen's gate
+* cascades. A long step that fails across a cascade ends the run, because the PSP models give NaN
+* at the failed iterate that ngspice retries from.
+VCK clk_s 0 pwl(0 0
++ 20n 0 20.2n {vddd} 21.5n {vddd} 22.5n {vddd} 23.5n {vddd}
++ 117.65625n {vddd} 117.85625n 0 119.15625n 0 120.15625n 0 121.15625n 0
++ 215.3125n 0 215.5125n {vddd} 216.8125n {vddd} 217.8125n {vddd} 218.8125n {vddd}
++ 312.96875n {vddd} 313.16875n 0 314.46875n 0 315.46875n 0 316.46875n 0
++ 410.625n 0 410.825n {vddd} 412.125n {vddd} 413.125n {vddd} 414.125n {vddd}
++ 508.28125n {vddd} 508.48125n 0 509.78125n 0 510.78125n 0 511.78125n 0
++ 605.9375n 0 606.1375n {vddd} 607.4375n {vddd} 608.4375n {vddd} 609.4375n {vddd}
++ 703.59375n {vddd} 703.79375n 0 705.09375n 0 706.09375n 0 707.09375n 0
++ 801.25n 0 801.45n {vddd} 802.75n {vddd} 803.75n {vddd} 804.75n {vddd}
++ 898.90625n {vddd} 899.10625n 0 900.40625n 0 901.40625n 0 902.40625n 0
++ 996.5625n 0 996.7625n {vddd} 998.0625n {vddd} 999.0625n {vddd} 1000.0625n {vddd}
++ 1094.21875n {vddd} 1094.41875n 0 1095.71875n 0 1096.71875n 0 1097.71875n 0
++ 1191.875n 0 1192.075n {vddd} 1193.375n {vddd} 1194.375n {vddd} 1195.375n {vddd}
++ 1289.53125n {vddd} 1289.73125n 0 1291.03125n 0 1292.03125n 0 1293.03125n 0
++ 1387.1875n 0 1387.3875n {vddd} 1388.6875n {vddd} 1389.6875n {vddd} 1390.6875n {vddd}
++ 1484.84375n {vddd} 1485.04375n 0 1486.34375n 0 1487.34375n 0 1488.34375n 0
++ 1582.5n 0 1582.7n {vddd} 1584n {vddd} 1585n {vddd} 1586n {vddd}
++ 1680.15625n {vddd} 1680.35625n 0 1681.65625n 0 1682.65625n 0 1683.65625n 0
++ 1777.8125n 0 1778.0125n {vddd} 1779.3125n {vddd} 1780.3125n {vddd} 1781.3125n {vddd}
++ 1875.46875n {vddd} 1875.66875n 0 1876.96875n 0 1877.96875n 0 1878.96875n 0
++ 1973.125n 0 1973.325n {vddd} 1974.625n {vddd} 1975.625n {vddd} 1976.625n {vddd})
 RCK clk_s clk 50
 CCK clk 0 1p
 VRS rst_s 0 pwl(0 0 {trel} 0 {trel+0.2n} {vddd})

@@ -154,6 +154,20 @@ while search gt -1
     let vnb = 0.26 - level/2
     set lp = ( $lp $&ta $&vpa $&tb $&vpb )
     set ln = ( $ln $&ta $&vna $&tb $&vnb )
+
+    * hold the drive flat through corners 0.25 ns apart over each test's decision
+    * Each corner is a breakpoint, which keeps the step near 0.1 ns while the StrongARM regenerates.
+    * With gear steps of 0.5 ns (three regeneration time constants at ss and -20 C) the simulated
+    * latch stayed at its balanced point, and a test close to the threshold never decided.
+    if ($k eq 1) or ($k eq 3) or ($k eq 5)
+      let corner = 1
+      while corner le 24
+        let tg = tc1 + $k*tper + tper/2 + 1.2e-9 + corner*0.25e-9
+        set lp = ( $lp $&tg $&vpb )
+        set ln = ( $ln $&tg $&vnb )
+        let corner = corner + 1
+      end
+    end
   end
   alter @VSP[pwl] = [ $lp ]
   alter @VSN[pwl] = [ $ln ]
@@ -193,7 +207,12 @@ while search gt -1
       let mp[$j] = mc[$j]
       let xc[$j] = xt[$j]
       let mc[$j] = ms[$i0s] + (0.3 - cm[$i0s])*(ms[$i1s] - ms[$i0s])/(cm[$i1s] - cm[$i0s])
-      let sel = (abs(ms) gt 0.1)*(time gt tl)
+      let sel = (abs(ms) gt 0.1)*(time gt tl)*(time lt (tl + 30e-9))
+      let split = vecmax(sel)
+      if split lt 1
+        echo error: test $j did not decide within 30 ns
+        quit 1
+      end
       let i1 = vecmin(idx + (1 - sel)*1e9)
       set i1s = "$&i1"
       let tdec = time[$i1s] - tl

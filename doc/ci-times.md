@@ -13,9 +13,14 @@ day (named as such). A later machine may have only two cores; a two-core run was
 | same, trap reltol 1e-3, tt (outside CI) | 40 | 119 | 21 % | 5.9 | 2.4 s a cycle |
 | lean clkgen and comp, trap reltol 1e-3, slow_cold, +0.5 FS (outside CI) | 274 | 129 | 20 % | 5.7 | 1232 s (20.5 min) |
 | lean clkgen and comp, trap xmu 0.4, tt, in CI | 274 | - | - | - | stopped by the bench limit (then 25 min) after more than 16 min of CPU |
+| merged parallel devices in the drawn cells, tt (outside CI) | 40 | 121 | 20 % | 4.4 a try | 92 s (160 s with every finger) |
+| merged, clock breakpoints after each edge, tt, idle machine (outside CI) | 262 | 156 | 17 % | 5.0 | 666 s |
+| the same at the five corners, ten runs side by side (outside CI) | 274 | 152 to 158 | 17 to 19 % | 4.8 to 5.0 | 631 to 685 s |
 
-The budget is 10 min of CPU for a 322-cycle run at every corner. It is missed by a factor of
-about two; `signoff/pending` lists the rows that depend on these runs.
+The budget is 10 min of CPU for a 322-cycle run at every corner, 1.86 s a cycle. The runs
+take 2.4 to 2.6 s a cycle, so the budget is missed by about a third (`whole-run-cpu` in
+`signoff/pending`). A run that ngspice stalls is run again from the start (benches/wholerun.py),
+which adds up to one more run's CPU at that corner.
 
 ## Bench times in the CI run
 

@@ -365,17 +365,42 @@ dac_trim runs were made before the adder's P2 reset changed (their adder is a lo
 | ota2_ac | PM 72.6 deg, CM PM 47.8 deg, CM error 2.74 mV | ff, 1.14 V, 85 C | 60 deg, 45 deg, 5 mV |
 | int1_settle | 63.0 ns | ff, 1.14 V, 85 C | 85 ns |
 | dac_trim | code 0 -3.39 %, code 31 +3.14 %, DAC sign right | ss, cold, 1.26 V | <= -3.1 %, >= 2.9 % |
-| clkgen | non-overlap 2.29 ns, every sequence flag 1 at five crossings; at ss, -20 C, 1.26 V the run stopped | ff, 1.14 V, 85 C | 2 ns |
-| comp | delay 3.21 ns, hysteresis 0.059 mV at five crossings; at ss with fast passives the bench stopped: its 1 mV decision went the wrong way | fs; ff, 1.14 V, 85 C | 5 ns, 1 mV |
+| clkgen | non-overlap 2.31 ns, mirror lead 0.45 ns, P1E lead 1.46 ns, every sequence flag 1 | ff, 1.14 V, 85 C; ss, fast passives | 2, 0.3, 1 ns |
+| comp | delay 4.07 ns, hysteresis 0.079 mV | ss, fast passives | 5 ns, 1 mV |
 
 - **What failed:** the clkgen bench stopped at fs with 'timestep too small' on node clk at the
   first P1 rise. **Cause:** the 50 ohm CLK source drove a node of a few fF. **Fix:** 1 pF of
   pin and pad on CLK and RST_N in every bench; the fs run then passes (non-overlap 2.58 ns).
-- **Open:** with the pin capacitance in place, the clkgen bench stops the same way at ss,
-  -20 C, 1.26 V (node clk, at the first P1 rise after the reset release, where the reset
-  latches take RST_N), and the comp bench at ss with best-case passives read a 1 mV decision
-  the wrong way. Neither is mended yet; both stand in `signoff/pending` (crossed-corners).
-  The comp and clkgen runs were made with the final cells; nothing else missed a row.
+- **What failed:** with the pin capacitance in place, the clkgen bench still stopped at ss,
+  -20 C, 1.26 V (node clk, 3.3 ns after the first CLK rise after the reset release).
+  **Cause:** numerical, as in the whole modulator (see there): a Newton step that fails across
+  clkgen's gate cascade is retried from the failed iterate, which the PSP models turn into NaN.
+  **Fix:** CLK in the clkgen bench is a PWL of listed edges with flat corners 1.3, 2.3 and 3.3 ns
+  after each edge, as in wholerun.py.
+- **What failed:** with only that PWL, the clkgen bench stopped the same way at ss, -20 C,
+  1.14 V with fast passives (5 of 11 runs with the temperature moved over -20.5 to -19.5 C),
+  always at the P1 fall that releases RST, where the reset latch is written through its
+  transmission gates with steps still 65 to 190 ps long. **Fix:** the bench runs at the sign-off
+  setting (gear, reltol 1e-4) instead of its own reltol 1e-3: 22 of 22 such runs passed, as did
+  the five locked corners with 10 mismatch samples each and the six crossings, at 17 to 29 s a
+  run against 9 to 13 s. Trap at reltol 1e-3, the whole modulator's setting, also passed 11 of
+  11 at that corner.
+- **What failed:** the comp bench at ss with fast passives read its 1 mV decision the wrong
+  way. **Cause:** the bench and the numerical setting, not the comparator. In one trial of the
+  threshold search the input was -45 uV and gear grew its step to 0.5 to 0.7 ns, three to four
+  times the latch's regeneration time constant there (0.17 ns). A backward-difference step that
+  long damps the growing mode, so the simulated latch never decided in that cycle; the search
+  then read the split in the next cycle, its exponential overflowed, and the last 1 mV run got a
+  NaN drive. The comparator itself is right at that corner (thresholds 0.039, -0.039 and
+  0.028 mV, offset -0.006 mV, hysteresis 0.079 mV, delay 4.07 ns). **Fix (bench only):** the
+  drive PWL carries flat corners 0.25 ns apart from 0.25 to 6 ns after each LATCH rise, which
+  keep the step under about 0.1 ns while the latch regenerates, and a test whose outputs have
+  not split by 0.1 V 30 ns after LATCH stops the bench with an error instead of steering the
+  search. 11 of 11 runs over -20.5 to -19.5 C pass at that corner; at tt the delay reads
+  3.115 ns against 3.088 ns with the coarser steps.
+- **Result:** every block bench meets its rows at the six crossings. The clkgen and comp rows
+  were rerun with these benches at the five locked corners and their mismatch samples
+  (comparator offset 3 sigma -5.31 mV, delay 4.03 ns at slow_cold, hysteresis 0.077 mV).
 
 ## Ports that differ from the architecture's table, and why
 - `clkgen`: CLK RST_N P1 P1E P1S P1X P2 P2D CHOP MIRA MIRB MIRAE MIRBE LATCH RST VDDD VSS. No
