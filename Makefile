@@ -21,12 +21,12 @@ cells/%.spice: cells/%.sch
 	$(call netlist,$*,cells)
 
 # The modulator at tt on chopped DC inputs of +-0.5 FS; prints the decimated (sinc2) results.
-demo: layout
+demo: extracted
 	signoff sim signoff/dsm.toml dsm_tt --corner tt
 
 # pytest, the generated netlists against their schematics, then the whole sign-off (only a
 # last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is pending).
-test: pytest netlist-check layout signoff pending
+test: pytest netlist-check extracted signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -48,14 +48,17 @@ signoff:
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
-# Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators,
-# extracts them and merges their parallel fingers and unit capacitors for the whole-modulator runs.
+# Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators.
 # Magic crashes when HOME is unset, so it gets HOME even if empty.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout
+.PHONY: layout extracted
 layout:
 	mkdir -p build/layout
 	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+
+# Extracts the drawn cells and merges their parallel fingers and unit capacitors into the
+# netlists that dsm.toml simulates.
+extracted: layout
 	signoff extract signoff/int1.toml ota1 caps1 mirror1
 	for c in ota1 caps1 mirror1; do \
 	  $(PYTHON) layout/merge.py build/extracted/$$c.spice build/extracted/$$c.merged.spice; done
@@ -63,7 +66,7 @@ layout:
 # Each block's short bench at the crossed corners of benches/crossed.toml, outside CI; the
 # results are recorded in doc/design-notes.md.
 CROSSED := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives,sf_typical,fs_typical
-crossed: layout
+crossed: extracted
 	@mkdir -p build
 	signoff sim benches/crossed.toml switch_window ota1_ac ota2_ac comp clkgen int1_settle dac_trim \
 	  --corner $(CROSSED) --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
