@@ -124,7 +124,7 @@ wire loads.
      - high
      - Lean clkgen and comp, a defined start, one numerical setting; the cause of the
        collapse found in the circuit.
-     - ``dsm_tt`` and ``agree`` print CPU seconds and time points a cycle: lean clkgen (104 MOS) and comp (46 MOS), about 130 time points a cycle; the runs still stop with 'timestep too small' at some corners and exceed 10 min of CPU (open, signoff/pending)
+     - ``dsm_tt`` and ``agree`` print CPU seconds, time points a cycle and attempts. The collapse is numerical (a failed Newton step retried from its iterate, which the PSP models turn into NaN); clock breakpoints across the clkgen and comparator cascades and a restart of a stalled run let every corner finish. The CPU budget is still missed: 2.4 to 2.6 s a cycle against 1.86 (open, signoff/pending, whole-run-cpu)
    * - RV-2
      - Ideal input sources hide the 24 kohm sampled load of each pin.
      - medium

@@ -29,7 +29,7 @@ which adds up to one more run's CPU at that corner.
 | switch_window | 5 corners | about 5 s |
 | ota1_ac, ota2_ac | 5 corners each | about 20 s |
 | ota1_psrr, ota_offset | 30 samples each | 1 to 2 s |
-| clkgen | 5 corners, 10 samples | about 15 s |
+| clkgen | 5 corners, 10 samples | about 15 s (17 to 29 s since it runs at reltol 1e-4) |
 | comp | 5 corners, 30 samples | 6 to 43 s |
 | int1_settle, int1_flip, dac_trim | 5 corners each | 1 to 4 min |
 | dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each | up to the bench limit (25 min in that run, 12 min since) |

@@ -114,9 +114,8 @@ measured by the bench named, at the corner named.
   the schematic. **Cause:** xschem joins a pin that lies on a wire (the bulk pin sits on the
   drain-source line). **Fix:** no wire crosses a device; the netlist is compared device by
   device with the simulated one.
-- **What:** the clkgen bench took 27 to 32 s at tt. **Fix:** 10 cycles at reltol 1e-3, the
-  whole modulator's tolerance (14.8 s); against reltol 1e-4 P2D moves by up to 0.2 ns and the
-  other figures by under 0.05 ns.
+- **What:** the clkgen bench took 27 to 32 s at tt. **Fix:** 10 cycles (a later stop at a
+  crossed corner put it back at reltol 1e-4, 17 to 29 s a run; see Crossed corners).
 
 ## Comparator (comp)
 - **What:** comparator offset -10 mV in one of three mismatch samples (first cut).
