@@ -60,33 +60,36 @@ the source resistance enters the gain: keep it at or below 100 ohm, or buffer th
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
-an empty HOME, started 2026-12-20 15:25 UTC on commit 66f16f5 (its table is
+an empty HOME, started 2026-12-20 20:33 UTC on commit 37e4f46 (its table is
 `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its C-only
-extraction; every other cell on its schematic with estimated wire loads. "Worst" is the worst of
+extraction, with its parallel fingers merged; every other cell on its schematic with estimated
+wire loads. In that run ota1_output_cm read 49 mV at slow_cold from a transient-fallback
+operating point; the figure in its row is from the ota1_ac bench rerun with gmin stepping first
+(`noopiter`), the one change after that commit. "Worst" is the worst of
 the five corners (tt; slow_cold ss 1.14 V -20 C; slow_hot ss 1.14 V 85 C; fast_hot ff 1.26 V
 85 C; fast_cold ff 1.26 V -20 C) unless the row names fewer.
 
 | row (locked unless marked) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| dc_conversion, dc_conversion_corners | <= 1 % FS | no figure in CI: runs stopped ('timestep too small') or ran past the bench limit; 0.29 % at slow_cold outside CI | all | pending |
-| analog_power | <= 1.5 mW | no figure in CI; 0.79 mW at tt outside CI (first-cut comparator) | tt | pending |
+| dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.171 % at tt; 0.232 % worst | tt; fast_hot | met |
+| analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.792 mW | tt | met |
 | ota1_dc_gain (extracted) | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | met |
 | int1_settling (extracted core, real clkgen phases) | <= 85 ns | 62.1 ns | fast_hot | met |
-| ota1_psrr, worst of 30 samples (extracted) | >= 30 dB | 83.1 dB | tt, sample 1 | met |
+| ota1_psrr, worst of 30 samples (extracted) | >= 30 dB | 75.4 dB | tt, sample 21 | met |
 | ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | met |
 | ota1_cm_phase_margin, ota2_cm_phase_margin | >= 45 deg | 70.5 deg, 48.0 deg | fast_hot | met |
 | sndr_peak, gain_error_trimmed, model_agreement, logic rows | | - | - | not built |
 | switch_budget (project) | <= 1 | 0.72 | slow_hot | met |
 | ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 2.66 mV | fast_hot | met |
-| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | -9.38 mV, 7.86 mV | tt | met |
-| ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.38 mV, -1.10 mV | tt | met |
+| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | 6.71 mV, 8.97 mV | tt | met |
+| ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | met |
 | int1_flip_symmetry (project, extracted) | <= 0.05 % | 0.044 % | fast_cold | met |
-| comp_delay (project), at 1 mV | <= 5 ns | 4.02 ns | slow_cold | met |
-| comp_hysteresis, comp_offset (project; offset 3 sigma of 30 samples) | <= 1 mV, +-10 mV | 0.072 mV, -5.30 mV | slow_cold, tt | met |
+| comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | met |
+| comp_hysteresis, comp_offset (project; offset 3 sigma of 30 samples) | <= 1 mV, +-10 mV | 0.077 mV, -5.31 mV | slow_cold, tt | met |
 | trim_range_low / _high (project): codes 0 and 31 against 16 | <= -3.1 % / >= 2.9 % | -3.39 % / +3.13 % | slow_cold | met |
 | dac_sign (project) | 1 | 1 | all | met |
-| clock_nonoverlap (project) | >= 2 ns | 2.18 ns | fast_cold | met |
-| clock_mirror_early, clock_mirror_after_p1, clock_p1e_lead (project) | >= 0.3, 0.1, 1 ns | 0.45, 0.29, 1.33 ns | fast corners | met |
+| clock_nonoverlap (project) | >= 2 ns | 2.19 ns | fast_cold | met |
+| clock_mirror_early, clock_mirror_after_p1, clock_p1e_lead (project) | >= 0.3, 0.1, 1 ns | 0.45, 0.29, 1.35 ns | fast corners | met |
 | clock_chop, clock_mirror, clock_latch, clock_p2d, clock_reset, clock_reset_mismatch (project) | 1 | 1 | all | met |
 
 The int1 configuration (DRC, LVS, extraction and one row a drawn cell) ends SIGNOFF PASS: DRC
@@ -97,9 +100,11 @@ Block figures from the same run (tt; worst corner in brackets): OTA1 on its extr
 70.3 dB (61.3, fast_hot), unity-gain 37.1 MHz (28.6, slow_hot), 0.68 mW; OTA2 A0 75.1 dB (63.8,
 fast_hot), 0.18 mW; comparator decision 3.1 ns at 1 mV (4.0, slow_cold), offset 1.7 mV sigma;
 non-overlap 2.7 ns (2.18, fast_cold), P2D 5.6 ns after P2 (4.6 to 6.9 over the corners).
-A whole-modulator run costs about 130 time points and 5.7 Newton iterations a cycle. In CI the
-tt runs had used over 16 min of CPU when the bench limit (then 25 min) stopped them; the limit is now 12 min, after the 10 min budget; a slow_cold run
-outside CI took 20.5 min; the budget is 10 min (see `doc/ci-times.md`).
+A whole-modulator run of 274 cycles costs 158 to 165 time points a cycle and 4.7 to 4.9
+Newton iterations a point: 666 s of CPU on an idle machine (262 cycles at tt) and 930 to 993 s
+in CI, where twelve such runs share the machine with the other benches. That misses the
+architecture's budget of 10 min for 322 cycles (`whole-run-cpu` in `signoff/pending`; see
+`doc/ci-times.md`).
 
 ## Set-up
 
