@@ -9,7 +9,7 @@ or the loop, *medium* where it eats a budget or makes a figure untrustworthy, an
 it costs margin only.
 
 Unless a row says otherwise, the latest result comes from the CI run named in the README
-(``make test`` in a fresh clone, 2026-12-20 15:25 UTC) at the five corners, on the extracted
+(``make test`` in a fresh clone, 2026-12-20 20:33 UTC) at the five corners, on the extracted
 int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
 wire loads.
 
@@ -40,7 +40,7 @@ wire loads.
      - Comparator and OTA offsets land in the high-pass domain and eat the quantizer's range.
      - medium
      - Comparator chopped by CHOP; OTA2 pair sized for 1.5 mV, OTA1 for 4 mV (3 sigma).
-     - ``ota_offset`` and ``comp`` mismatch rows (30 samples): OTA1 -2.38 mV, OTA2 -1.10 mV, comparator -5.30 mV (3 sigma), met
+     - ``ota_offset`` and ``comp`` mismatch rows (30 samples): OTA1 -2.49 mV, OTA2 -1.10 mV, comparator -5.31 mV (3 sigma), met
    * - DR-4
      - OTA1 gain falling at the swing ends distorts a signal that y1 carries.
      - medium
@@ -54,7 +54,7 @@ wire loads.
      - Bench-only DC servo on the CMFB node and a DC-only differential loop; output CM and
        control node printed.
      - rows ``ota1_output_cm``, ``ota2_output_cm``, ``ota1_cm_mismatch``,
-       ``ota2_cm_mismatch``: 2.75 and 2.66 mV nominal, -9.38 and 7.86 mV worst of 30 samples, met
+       ``ota2_cm_mismatch``: 2.75 and 2.66 mV nominal, 6.71 and 8.97 mV worst of 30 samples, met
    * - DR-6
      - A plain mean of 256 bits depends on the start state; CMFB nodes and latches start
        undefined.
@@ -63,7 +63,7 @@ wire loads.
        (.ic) of the CMFB, output and virtual-ground nodes; the single full 255-tap sinc2
        output is used.
      - ``dsm_tt`` and ``agree`` print the output CMs at the window start; pytest checks the
-       sinc2 window: the whole runs did not give figures in CI (pending); the sinc2 window test passes
+       sinc2 window: y1 and y2 CMs 0.257 to 0.264 V and 0.270 to 0.275 V at the window start over the five corners; the sinc2 window test passes
    * - DR-7
      - Settling judged against an ideal or a P2-end final value either never enters the band
        or passes a slow circuit.
@@ -85,7 +85,7 @@ wire loads.
      - OTA1 noise at -88 dBc needed 0.9 mW, over budget.
      - medium
      - Noise budget -86 dBc with Cc about 5 pF, OTA1 <= 0.7 mW, total <= 0.95 mW.
-     - ``dsm_tt`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: OTA1 0.68 mW, OTA2 0.18 mW, comparator 4 uW, clkgen 21 uW (VDDD) at tt; the whole-run power has no CI figure (pending, 0.79 mW outside CI)
+     - ``dsm_tt`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: OTA1 0.68 mW, OTA2 0.18 mW, comparator 4 uW, clkgen 21 uW (VDDD) at tt; the whole modulator 0.792 mW at tt (VDDA and IBIAS), met
    * - DR-11
      - P2 transfer switches with R_on Cs1 = 7 ns put a pole near beta fu.
      - medium
@@ -101,12 +101,12 @@ wire loads.
        cores.
      - medium
      - C-only extraction, whole run budget of 10 min CPU, per-bench times recorded.
-     - ``doc/ci-times.md``: about 40 min for the CI run on 8 cores, over the 30 min aim; see the CI-time table
+     - ``doc/ci-times.md``: about 46 min for the CI run on 8 cores, over the 30 min aim; see the CI-time table
    * - DR-14
      - Power read as a negative current, or a ripple row taken without mismatch.
      - low
      - Power = -mean(i(VDDA)) VDDA + IBIAS power; ripple row on the worst PSRR sample.
-     - ``dsm_tt`` (row ``analog_power``): no CI figure (pending); ripple row waits for the model
+     - ``dsm_tt`` (row ``analog_power``): 0.792 mW at tt, met; ripple row waits for the model
    * - R2-1
      - The trim could only add reference charge.
      - high
@@ -158,7 +158,7 @@ wire loads.
      - high
      - Lock rows added.
      - rows ``dc_conversion_corners``, ``ota1_phase_margin``, ``ota2_phase_margin``,
-       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``: phase-margin rows met; dc_conversion_corners pending
+       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``: phase-margin rows met; dc_conversion_corners met, 0.232 % FS worst (fast_hot)
    * - RV-8
      - int1 benches started from ngspice's transient fallback, so a figure could depend on
        the start.

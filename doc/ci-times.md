@@ -1,8 +1,9 @@
 # CI times
 
 The figures below come from one `.ci/run` in a fresh clone on this 8-core machine, started
-2026-12-20 15:25 UTC on commit 66f16f5, and from whole-modulator runs made outside CI the same
-day (named as such). A later machine may have only two cores; a two-core run was not tried.
+2026-12-20 20:33 UTC on commit 37e4f46, and from whole-modulator runs made outside CI the same
+day (named as such). A later machine may have only two cores; a two-core run was not tried, and
+the twelve whole-modulator runs alone would need about two hours of it.
 
 ## Whole-modulator runs
 
@@ -29,13 +30,15 @@ which adds up to one more run's CPU at that corner.
 | switch_window | 5 corners | about 5 s |
 | ota1_ac, ota2_ac | 5 corners each | about 20 s |
 | ota1_psrr, ota_offset | 30 samples each | 1 to 2 s |
-| clkgen | 5 corners, 10 samples | about 15 s (17 to 29 s since it runs at reltol 1e-4) |
+| clkgen | 5 corners, 10 samples | 17 to 29 s (reltol 1e-4) |
 | comp | 5 corners, 30 samples | 6 to 43 s |
 | int1_settle, int1_flip, dac_trim | 5 corners each | 1 to 4 min |
-| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each | up to the bench limit (25 min in that run, 12 min since) |
-| int1 configuration (DRC, LVS, extraction, rows) | once | about 25 s |
+| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each, all twelve side by side | 1591 to 1683 s (930 to 993 s of CPU each, no run restarted) |
+| int1 configuration (DRC, LVS, extraction, rows) | once | about 40 s |
+| planted faults of dsm (two pytest cases, dac_swapped through dac_trim at five corners) | once | 563 s |
 
-The whole `.ci/run` took 43 minutes (15:25 to 16:08 UTC), over the 30 minute aim: the
-whole-modulator benches ran to their 25 minute limit and the planted DAC fault reran dac_trim at
-five corners in 13 minutes. With the bench limit at 12 minutes the whole-modulator benches end
-earlier; that run was not repeated in this session.
+The whole `.ci/run` took about 46 minutes (20:33 to 21:19 UTC), over the 30 minute aim. The
+twelve whole-modulator runs take 28 minutes of it, because each needs about 1000 s of CPU when
+they share the machine with the block benches (666 s alone), and the planted DAC fault follows
+with 9 minutes. CI's own limit is two hours, so one restarted run (at most another 28 minutes)
+still fits.
