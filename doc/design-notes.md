@@ -85,6 +85,12 @@ measured by the bench named, at the corner named.
   the switch resistance in series with Cs1 and Ci adds a zero. The slew test keeps the
   capacitor-only loop on its own instance.
 
+- **What:** in the CI run of 37e4f46, on the merged extraction, ota1_ac read an output CM error
+  of 49 mV at slow_cold (1.2 to 2.7 mV elsewhere). **Cause:** the .op failed its first
+  iteration and gmin stepping, and ngspice's transient fallback left the bench's CM servo
+  unsettled. **Fix:** `noopiter` (gmin stepping first): 1.15 to 2.75 mV at the five corners, no
+  fallback (`signoff sim` of a79094c).
+
 ## Phase generator (clkgen)
 - **What:** the first-cut clkgen held 275 MOS, half of the whole modulator's device
   evaluations, with long-L starved inverters, MOS capacitors, unused complements and dummies.
