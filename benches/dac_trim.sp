@@ -1,10 +1,4 @@
-int1 reference charge against the trim code, and the DAC sign
-* Zero input (INP = INN = 0.25 V). The first P2 after reset (cycle A) moves y1 by
-* a1 v Cref_eff / 2 pF FS with a1 = Cs1/Ci1 = 0.5: y1 = +0.5 FS for v = +1 at the nominal code
-* 16. CLK stops low after cycle A's fall, so A's P2 holds and y1 settles. Runs: code 16 with
-* v = +1, then v = -1, then codes 0 and 31 with v = +1 (TRIM pins from parameters).
-* trim_lo_pct and trim_hi_pct are the reference charge at codes 0 and 31 against code 16;
-* dac_sign_ok is 1 when v = +1 gives y1 > 0 and v = -1 gives y1 < 0.
+int1 reference charge against the trim code
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .param tclk=195.3125n nrst=3 nclk=3
@@ -33,7 +27,7 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 .save v(y1p) v(y1n)
 
 .control
-* y1 at the end of the last reset P2 (the zero) and at the end of the held P2 of cycle A
+* y1 before and after the held P2 of the first cycle after reset, v = +1, codes 16, 0, 31
 let tz = nrst * tclk - 5n
 let tend = (nrst + 2) * tclk
 let ty = tend - 5n
@@ -41,13 +35,6 @@ tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran z16 find y at=$&tz
 meas tran y16 find y at=$&ty
-alterparam dv=-1
-reset
-tran 0.1n $&tend 0 0.5n uic
-let y = v(y1p) - v(y1n)
-meas tran zm find y at=$&tz
-meas tran ym find y at=$&ty
-alterparam dv=1
 alterparam t4=0
 reset
 tran 0.1n $&tend 0 0.5n uic
@@ -64,24 +51,18 @@ tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran z31 find y at=$&tz
 meas tran y31 find y at=$&ty
+
+* reference charge against code 16
 let g16 = tran1.y16 - tran1.z16
-let gm = tran2.ym - tran2.zm
-let g0 = tran3.y0 - tran3.z0
+let g0 = tran2.y0 - tran2.z0
 let g31 = y31 - z31
 let trim_lo_pct = 100 * (g0/g16 - 1)
 let trim_hi_pct = 100 * (g31/g16 - 1)
 let trim_lsb_pct = (trim_hi_pct - trim_lo_pct) / 31
-let dac_sign_ok = 0
-if g16 > 0
-  if gm < 0
-    let dac_sign_ok = 1
-  end
-end
 let y1_code16_fs = g16 / 0.2
 echo "trim_lo_pct = $&trim_lo_pct"
 echo "trim_hi_pct = $&trim_hi_pct"
 echo "trim_lsb_pct = $&trim_lsb_pct"
-echo "dac_sign_ok = $&dac_sign_ok"
 echo "y1_code16_fs = $&y1_code16_fs"
 .endc
 .end

@@ -60,14 +60,14 @@ C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CSP7 model=cap_cmim w=25.767u l=25.7
 C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=SBP}
 T {Cs1 unit 1 pF: 8 units = 8 pF a side, kT/C at -85 dBc (architecture 4)} 2060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CRAP model=cap_cmim w=25.35u l=25.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CRAP model=cap_cmim w=25.27u l=25.27u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=RAP}
-T {Cref1 half A 0.968 pF: code 16 of the trim adds 64 fF, so the DAC totals 2.000 pF (review case 1)} -40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CRBP model=cap_cmim w=25.35u l=25.35u m=1 spiceprefix=X}
+T {Cref1 half A 0.962 pF: with the 64 fF of code 16 the DAC is 0.6 % under Cs1/4, which centres code 16 against the 100 ohm source (-0.41 %) and the reference plates' wiring} -40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CRBP model=cap_cmim w=25.27u l=25.27u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=RBP}
-T {Cref1 half B 0.968 pF, precharged to VREFN} 260 340 0 0 0.2 0.2 {}
+T {Cref1 half B 0.962 pF, precharged to VREFN} 260 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CTP0_0 model=cap_cmim w=1.581u l=1.581u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=TP0}
@@ -224,14 +224,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CSN7 model=cap_cmim w=25.767u l=25.7
 C {lab_pin.sym} 0 1770 0 0 {name=l97 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 1830 0 0 {name=l98 sig_type=std_logic lab=SBN}
 T {Cs1 unit 1 pF: 8 units = 8 pF a side, kT/C at -85 dBc (architecture 4)} -40 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CRAN model=cap_cmim w=25.35u l=25.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CRAN model=cap_cmim w=25.27u l=25.27u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1770 0 0 {name=l99 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 300 1830 0 0 {name=l100 sig_type=std_logic lab=RAN}
-T {Cref1 half A 0.968 pF: code 16 of the trim adds 64 fF, so the DAC totals 2.000 pF (review case 1)} 260 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CRBN model=cap_cmim w=25.35u l=25.35u m=1 spiceprefix=X}
+T {Cref1 half A 0.962 pF: with the 64 fF of code 16 the DAC is 0.6 % under Cs1/4, which centres code 16 against the 100 ohm source (-0.41 %) and the reference plates' wiring} 260 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CRBN model=cap_cmim w=25.27u l=25.27u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1770 0 0 {name=l101 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 600 1830 0 0 {name=l102 sig_type=std_logic lab=RBN}
-T {Cref1 half B 0.968 pF, precharged to VREFN} 560 1840 0 0 0.2 0.2 {}
+T {Cref1 half B 0.962 pF, precharged to VREFN} 560 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CTN0_0 model=cap_cmim w=1.581u l=1.581u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1770 0 0 {name=l103 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 900 1830 0 0 {name=l104 sig_type=std_logic lab=TN0}

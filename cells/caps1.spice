@@ -10,8 +10,8 @@ XCSP4 TOPP SBP cap_cmim w=25.767u l=25.767u m=1
 XCSP5 TOPP SBP cap_cmim w=25.767u l=25.767u m=1
 XCSP6 TOPP SBP cap_cmim w=25.767u l=25.767u m=1
 XCSP7 TOPP SBP cap_cmim w=25.767u l=25.767u m=1
-XCRAP TOPP RAP cap_cmim w=25.35u l=25.35u m=1
-XCRBP TOPP RBP cap_cmim w=25.35u l=25.35u m=1
+XCRAP TOPP RAP cap_cmim w=25.27u l=25.27u m=1
+XCRBP TOPP RBP cap_cmim w=25.27u l=25.27u m=1
 XCTP0_0 TOPP TP0 cap_cmim w=1.581u l=1.581u m=1
 XCTP1_0 TOPP TP1 cap_cmim w=1.581u l=1.581u m=1
 XCTP1_1 TOPP TP1 cap_cmim w=1.581u l=1.581u m=1
@@ -51,8 +51,8 @@ XCSN4 TOPN SBN cap_cmim w=25.767u l=25.767u m=1
 XCSN5 TOPN SBN cap_cmim w=25.767u l=25.767u m=1
 XCSN6 TOPN SBN cap_cmim w=25.767u l=25.767u m=1
 XCSN7 TOPN SBN cap_cmim w=25.767u l=25.767u m=1
-XCRAN TOPN RAN cap_cmim w=25.35u l=25.35u m=1
-XCRBN TOPN RBN cap_cmim w=25.35u l=25.35u m=1
+XCRAN TOPN RAN cap_cmim w=25.27u l=25.27u m=1
+XCRBN TOPN RBN cap_cmim w=25.27u l=25.27u m=1
 XCTN0_0 TOPN TN0 cap_cmim w=1.581u l=1.581u m=1
 XCTN1_0 TOPN TN1 cap_cmim w=1.581u l=1.581u m=1
 XCTN1_1 TOPN TN1 cap_cmim w=1.581u l=1.581u m=1

@@ -315,7 +315,7 @@ proc caparray {x0 y0 dx dy w half map nets} {
             if {$code eq "D"} {
                 dummy $x $y $w $half s
             } else {
-                capunit $x $y [expr {[string match R* $code] ? 25.35 : $w}] $half {*}[dict get $codes $code]
+                capunit $x $y [expr {[string match R* $code] ? 25.27 : $w}] $half {*}[dict get $codes $code]
             }
             set x [expr {$x + $dx}]
         }

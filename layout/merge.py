@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Parallel-device reduction of an extracted cell"""
+import math
 import re
 import sys
 from collections import OrderedDict
@@ -16,6 +17,17 @@ def number(text):
     if not m:
         raise SystemExit(f"merge.py: cannot read the number '{text}'")
     return float(m.group(1)) * SCALE[m.group(2)]
+
+
+def rectangle(l, w, m):
+    """Sides of one MIM with the area and perimeter of m units of l by w.
+
+    The kit's cap_cmim draws its mismatch once a device, scaled by the device's own area, so m
+    units given as m=N would share one draw of a single unit's sigma. One device of the summed
+    area and perimeter has the same value and the statistics of the summed units."""
+    half_perimeter, area = m * (l + w), m * l * w
+    root = math.sqrt(half_perimeter ** 2 - 4 * area)
+    return (half_perimeter + root) / 2, (half_perimeter - root) / 2
 
 
 def device(line):
@@ -74,7 +86,8 @@ def reduce(lines):
         out.append(f"XM{i} {d} {g} {s} {b} {model} ad={e['ad'] / m:.6g} pd={e['pd'] / m:.6g} "
                    f"as={e['as'] / m:.6g} ps={e['ps'] / m:.6g} w={w} l={l} m={m} pre_layout=0")
     for i, ((top, bottom, l, w), m) in enumerate(mim.items()):
-        out.append(f"XC{i} {top} {bottom} cap_cmim l={l} w={w} m={m}")
+        length, width = rectangle(number(l), number(w), m)
+        out.append(f"XC{i} {top} {bottom} cap_cmim l={length * 1e6:.6g}u w={width * 1e6:.6g}u m=1")
     out += body
     for i, ((a, b), c) in enumerate(wire.items()):
         out.append(f"Cw{i} {a} {b} {c:.6g}")

@@ -20,7 +20,7 @@ the trim tester, the logic and the datasheet are not built yet (see `signoff/pen
 ```
  INP,INN ─► front1 ──► caps1 ◄─► mirror1 ◄─► ota1 ──► y1 ─┬─► front2 ─► caps2 ◄─► mirror2 ◄─► ota2 ─► y2
  (chopper, bottom-plate     (Cs1 8 pF, Ci1 16 pF,        │                                          │
-  sampling, split-cap DAC,   Cref1 2 x 0.968 pF, trim)    │                                          │
+  sampling, split-cap DAC,   Cref1 2 x 0.962 pF, trim)    │                                          │
   trim, P2 transfer)  u ─────────────────────────────────►├──────────────── adder (1:4:8) ◄──────────┘
                                                            └──────────────►   q = u + 4 y1 + 8 y2
                                                                                  │

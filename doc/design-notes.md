@@ -256,6 +256,21 @@ measured by the bench named, at the corner named.
   command checks it against the schematic). A 40-cycle run fell from 160 s to 92 s of CPU with
   the same bits and y1 peaks within 0.2 %. KLU saved 9 % more but moved y2's common mode at
   the window start by 5 mV against Sparse, so it is not used.
+- **What:** the merged MIMs of the drawn cells were given as `m=N` units, and the kit's
+  cap_cmim draws its mismatch once a device, scaled by that device's own area, so a sampled
+  run gave every merged array the sigma of a single unit (4 times too large for 16 units).
+  **Fix:** merge.py gives each merged array as one MIM of the summed area and the summed
+  perimeter (a long rectangle), which keeps the nominal value (area and edge terms) and gives
+  the statistics of the summed units. The MOS model scales its mismatch with m, so merged
+  fingers were right.
+- **What:** the whole run still misses its CPU budget by a third. **Tried (40-cycle runs at
+  tt, against gear at reltol 1e-4 as the reference, Newton iterations as the cost, since CPU
+  seconds move with the machine's load):** chgtol 1e-13 cut the iterations by 27 % but moved
+  the sampled y2 by 2.5 mV and y2's start CM by 3 mV, and with fewer clock corners the bits
+  departed after 31 cycles; chgtol 3e-14 saved 9 % at the same accuracy as now; one flat corner
+  after a rising edge and two after a falling one left the iterations unchanged; no corners at
+  all saved 11 % (and brings the stalls back). None is taken: no setting of the integration
+  gives the third that is missing, so the row stays open (`whole-run-cpu`).
 
 ## int1 benches (int1_settle, int1_flip, dac_trim)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
@@ -277,6 +292,23 @@ measured by the bench named, at the corner named.
   schematic pole is now 0.9997 and 1.0001 in the two orientations at tt.
 - **Check (RV-8):** int1_settle at tt on the schematic gives 47.00 ns with 3 reset cycles and
   47.09 ns with 6 (one run each, outside CI), so the figure does not move with the start.
+
+## Trim tester (trim)
+- **What:** the first trim runs read -0.61 % of gain error before trim at every corner, so the
+  code picked was 13, not 16, and a planted -3 % error trimmed only to -0.16 to -0.24 %.
+  **Cause:** code 16 was centred for ideal capacitors and an ideal source. The 100 ohm source
+  against the 24.4 kohm that Cs1 presents costs -0.41 % (RV-2), and the extracted wiring adds
+  more to the reference plates (3.4 fF a half, 4.6 fF on the largest trim group) than to Cs1
+  (22 fF on 8 pF). **Fix:** the four fixed Cref1 halves shrink from 25.35 um to 25.27 um a side
+  (968 fF to 962 fF), so code 16 is centred again: the trim bench then read -0.005 to -0.015 %
+  before trim at slow_cold (two samples), code 16, and planted +3 % and -3 % errors trimmed to
+  +0.03 % and -0.05 %.
+- **What:** a sine test with a 1 dB tolerance read 49.14 dB for a 50 dB record. **Cause:** the
+  SNDR estimate of one record spreads over 49.1 to 50.5 dB with the noise seed. **Fix:** 1.5 dB,
+  which still catches a factor of 2 in noise power.
+- **What:** a code-choice test planted +1.1 %, which lies within 2e-6 of the midpoint between
+  two codes, below the tester's resolution. **Fix:** planted errors of +1.25 % and -1.65 %, each
+  well inside one code.
 
 ## Layout of the int1 core (layout/int1.tcl, int1 configuration)
 - **What:** caps1 DRC failed M4.d (Metal4 area 0.144 um2) ten times. **Cause:** the trim
