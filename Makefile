@@ -71,5 +71,16 @@ crossed: extracted
 	signoff sim benches/crossed.toml switch_window ota1_ac ota2_ac comp clkgen int1_settle dac_trim \
 	  --corner $(CROSSED) --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
 
+# SNDR against OTA gain with only the gain finite (model), at OSR 64 and 128.
+doc/finite-gain.png: model/finite_gain.py model/loop.py model/dsp.py model/ideal_loop.py
+	$(PYTHON) model/finite_gain.py --plot $@
+
+.PHONY: finite-gain plots
+finite-gain: doc/finite-gain.png
+
+# The datasheet's plots in doc/, each from its own signoff sim run in build/plots.
+plots: extracted
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build

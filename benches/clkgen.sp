@@ -370,5 +370,6 @@ echo "latch_ok = $&latok"
 echo "p2d_ok = $&p2dok"
 echo "rst_ok = $&rstok"
 echo "power_uw = $&pwr"
+wrdata clkgen_phases.txt v(vddd) v(p1) v(p1e) v(p2) v(p2d) v(mira) v(mirae) v(mirb) v(mirbe) v(chop) v(latch)
 .endc
 .end

@@ -220,5 +220,6 @@ let dvp = deriv(v(outps))
 let dvn = deriv(v(outns))
 let slew_vus = 1e-6*min(vecmax(dvp), -vecmin(dvn))
 echo "slew_vus = $&slew_vus"
+wrdata ota1_ac_bode.txt ac1.v(outpa) ac1.v(outna) ac1.v(acin) ac1.t
 .endc
 .end

@@ -107,5 +107,11 @@ echo "tau_p2_ns = $&tau_p2_ns"
 echo "tau_dac_ns = $&tau_dac_ns"
 echo "tau_p1_ns = $&tau_p1_ns"
 echo "sw_budget_ratio = $&sw_budget_ratio"
+
+* mirror output switch against the y-node voltage: the model clips y there
+dc Vmo 0.2 1.0 2m
+let rmb = 1m/abs(i(Vmcb))
+meas dc wmir_hi_v when rmb=50 rise=1
+echo "wmir_hi_v = $&wmir_hi_v"
 .endc
 .end

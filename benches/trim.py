@@ -71,19 +71,25 @@ def deck(header, netlist, mims, temp):
     return "\n".join([title, header_text, f".include {netlist}", body])
 
 
+def read_log(path):
+    """The figures of one ngspice log, or the first error line."""
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if ERROR.search(line):
+            fail(f"{path.name}: {line.strip()}")
+        m = VALUE.match(line)
+        if m:
+            found[m.group(1)] = float(m.group(2))
+    return found
+
+
 def run(folder, name, text):
     """One ngspice run; its log's figures, or the first error line."""
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT)
-    found = {}
-    for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
-        if ERROR.search(line):
-            fail(f"{name}.log: {line.strip()}")
-        m = VALUE.match(line)
-        if m:
-            found[m.group(1)] = float(m.group(2))
+    found = read_log(folder / f"{name}.log")
     if code != 0:
         fail(f"ngspice ended with status {code} in {name}")
     return found
@@ -109,6 +115,35 @@ def couplings(found, mims, plain):
     return lambda net: between("TOPP", net) - between("TOPN", net)
 
 
+def part(tag, found, mims, plain):
+    """One run's caps1 couplings, A0 and A0 in dB."""
+    for key in ("a0_lin", "a0_db", "cm_err_mv"):
+        if key not in found:
+            fail(f"{tag}: no value for {key}")
+    return couplings(found, mims, plain), found["a0_lin"], found["a0_db"]
+
+
+def read_parts(folder, temp):
+    """The parts of a finished run in folder, from its netlist and logs."""
+    mims, plain = caps1_devices((folder / "cells.spice").read_text())
+    parts = {"trim27": part("trim27", read_log(folder / "trim27.log"), mims, plain)}
+    if temp == TRIM_TEMP:
+        parts["corner"] = parts["trim27"]
+    else:
+        parts["corner"] = part("corner", read_log(folder / "corner.log"), mims, plain)
+    return parts
+
+
+def trim_part(parts, planted=0.0):
+    """Pick the code on the part at 27 C and hold it at the corner, with an error planted."""
+    def loops(tag):
+        coupling, a0, _ = parts[tag]
+        return lambda code: (lambda x: simulate(
+            (1 + planted) * sample_gain(coupling, code, a0).gain * x))
+
+    return trim(loops("trim27"), loops("corner"))
+
+
 def main():
     env = os.environ
     folder = Path(env["SIGNOFF_DIR"])
@@ -127,27 +162,19 @@ def main():
             print("trim: the corner is at 27 C, so its run is the trim run", flush=True)
             continue
         found = run(folder, tag, deck(env["SIGNOFF_HEADER"], netlist, mims, t))
-        for key in ("a0_lin", "a0_db", "cm_err_mv"):
-            if key not in found:
-                fail(f"{tag}: no value for {key}")
-        parts[tag] = (couplings(found, mims, plain), found["a0_lin"], found["a0_db"])
+        parts[tag] = part(tag, found, mims, plain)
         print(f"trim: {tag} at {t:g} C: A0 {found['a0_db']:.2f} dB, output CM off by "
               f"{found['cm_err_mv']:.2f} mV", flush=True)
 
     # pick the code at 27 C and hold it at the corner
-    def loops(tag, planted=0.0):
-        coupling, a0, _ = parts[tag]
-        return lambda code: (lambda x: simulate(
-            (1 + planted) * sample_gain(coupling, code, a0).gain * x))
-
-    result = trim(loops("trim27"), loops("corner"))
+    result = trim_part(parts)
     print(f"trim: code {result.code}, gain error at 27 C {result.errors_pct[result.code]:+.4f} %",
           flush=True)
 
     # repeat with +3 % and -3 % planted on this part
     planted = {}
     for error in (0.03, -0.03):
-        planted[error] = trim(loops("trim27", error), loops("corner", error))
+        planted[error] = trim_part(parts, error)
         print(f"trim: planted {100 * error:+.0f} %: code {planted[error].code}, "
               f"{planted[error].trimmed_pct:+.4f} % after trim", flush=True)
 

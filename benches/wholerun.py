@@ -114,7 +114,37 @@ def start(folder, xfs, attempt):
     return proc, log, time.time()
 
 
-def run_both():
+def start_model(folder):
+    """The model half of agree in a child process: this corner's block runs, then the model
+    from the reset state over the same window (model/blocks.py, model/loop.py)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "model.log", "w")
+    proc = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "model-half",
+                             str(folder)], stdout=log, stderr=subprocess.STDOUT)
+    print(f"started the model half in {folder}", flush=True)
+    return proc, log, time.time()
+
+
+def model_half(folder):
+    """Block runs and the model's two chopped-DC means, written to folder/means.txt."""
+    from model.blocks import BlockRunError, capacitors, loop_params, read_noise, run_blocks
+    from model.loop import chopped_dc
+    folder = Path(folder)
+    try:
+        figures, cpu = run_blocks(folder / "blocks", os.environ["SIGNOFF_HEADER"],
+                                  os.environ["SIGNOFF_NETLIST"],
+                                  log=lambda text: print(text, flush=True))
+        caps = capacitors(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
+        noise = read_noise(folder / "blocks" / "ota1_noise" / "noise.txt")
+    except BlockRunError as error:
+        raise SystemExit(f"block run failed: {error}")
+    params = loop_params(figures, caps, noise, float(os.environ["SIGNOFF_TEMP"]))
+    means = chopped_dc(params, seed=1, levels=tuple(INPUTS.values()), cycles=WINDOW + 1)
+    (folder / "means.txt").write_text(" ".join(f"{m:.6f}" for m in means) + "\n")
+    print(f"model means {means}, block CPU {sum(cpu.values()):.1f} s", flush=True)
+
+
+def run_both(with_model=False):
     """Both inputs side by side, one ngspice thread and one folder each.
 
     A run that ngspice ends with 'timestep too small' is started again from the beginning with
@@ -128,6 +158,10 @@ def run_both():
         proc, log, begun = start(run_dir / tag, xfs, 0)
         jobs[proc.pid] = (tag, proc, log, begun)
 
+    if with_model:
+        proc, log, begun = start_model(run_dir / "model")
+        jobs[proc.pid] = ("model", proc, log, begun)
+
     while jobs:
         pid, status, usage = os.wait4(-1, 0)
         if pid not in jobs:
@@ -136,6 +170,15 @@ def run_both():
         log.close()
         proc.returncode = os.waitstatus_to_exitcode(status)
         used = usage.ru_utime + usage.ru_stime
+        if tag == "model":
+            print(f"model half done: {used:.0f} s of CPU, {time.time() - begun:.0f} s of wall "
+                  f"time", flush=True)
+            if proc.returncode != 0:
+                for _, other, _, _ in jobs.values():
+                    other.kill()
+                raise SystemExit(f"the model half failed (exit {proc.returncode}); see "
+                                 f"{run_dir / 'model' / 'model.log'}")
+            continue
         cpu_all[tag] += used
         attempts[tag] += 1
         log_path = run_dir / tag / "run.log"
@@ -180,15 +223,40 @@ def run_both():
     return results
 
 
+def read_means(path):
+    """The model half's two sinc2 means."""
+    if not path.exists():
+        raise SystemExit(f"{path}: the model half wrote no means")
+    words = path.read_text().split()
+    if len(words) != len(INPUTS):
+        raise SystemExit(f"{path}: {len(words)} means, {len(INPUTS)} expected")
+    return [float(w) for w in words]
+
+
+def mean_diff_pct_fs(model_means, transistor_means):
+    """Larger absolute difference of the sinc2 means, model against transistors, in % of FS."""
+    if len(model_means) != len(transistor_means) or not model_means:
+        raise ValueError("need one model mean for each transistor mean")
+    return max(100.0 * abs(m - t) for m, t in zip(model_means, transistor_means))
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "dsm_tt"
+    if mode == "model-half":
+        model_half(sys.argv[2])
+        return
     if mode not in ("dsm_tt", "agree"):
         raise SystemExit(f"unknown mode {mode}: dsm_tt or agree")
-    runs = run_both()
+    runs = run_both(with_model=mode == "agree")
     measured = [runs[tag]["dc_fs"] for tag in INPUTS]
     for tag in INPUTS:
         print(f"dc_{tag}_fs = {runs[tag]['dc_fs']:.5f}")
     print(f"dc_error_pct_fs = {worst_dc_error_pct_fs(measured, list(INPUTS.values())):.4f}")
+    if mode == "agree":
+        means = read_means(Path(os.environ["SIGNOFF_DIR"]) / "model" / "means.txt")
+        for tag, mean in zip(INPUTS, means):
+            print(f"model_dc_{tag}_fs = {mean:.5f}")
+        print(f"mean_diff_pct_fs = {mean_diff_pct_fs(means, measured):.4f}")
     if mode == "dsm_tt":
         power = np.mean([runs[tag]["analog_power_mw"] for tag in INPUTS])
         print(f"analog_power_mw = {power:.4f}")

@@ -310,6 +310,36 @@ measured by the bench named, at the corner named.
   two codes, below the tester's resolution. **Fix:** planted errors of +1.25 % and -1.65 %, each
   well inside one code.
 
+## Error-and-noise model (model, agree)
+- **What:** the model bench read sndr_peak_db = 43.4 at slow_cold (80.1 at tt). **Cause:** the
+  model clipped y1 and y2 at the unit switch's window edge (wn_hi_v, 0.305 V at slow_cold, where
+  a 1 um switch reaches 3 times its rail R_on), so y clipped at 0.45 FS while y1 swings to
+  0.9 FS. The switch that joins Ci to the OTA output measures 30.8 ohm at 0.38 V there (budget
+  50 ohm), so it still conducts well past that edge. **Fix:** switch_window sweeps the mirror
+  output switch over the y-node voltage and prints where it reaches its 50 ohm budget
+  (wmir_hi_v, 0.442 V at slow_cold, 0.672 V at fast_hot); the model clips there. slow_cold then
+  read 80.7 dB.
+- **What:** the first sampled OTA1 noise came out at -82.5 dBc at tt, against -86 dBc in the
+  budget. **Cause:** the integral used a one-pole closed loop at beta x GBW, but the
+  input-referred density from .noise rises above the GBW (15 nV/sqrt(Hz) at 100 MHz), so the
+  integral grew with its upper limit. **Fix:** the closed loop is built from the measured
+  open-loop gain of the same run (onoise over inoise), which falls faster than one pole;
+  -85.2 dBc at tt. ngspice's `meas` refuses .noise results, so the deck writes the densities
+  with wrdata and Python reads them.
+- **What:** the model's gain left out two terms that the transistors have: the 100 ohm source
+  against Cs1's sampled load (-0.41 %, RV-2) and the extracted wiring between the plates.
+  **Fix:** the model's input term carries 1 - Rs/(Rs + 1/(Cs1 fs)), and the capacitor reader
+  adds the extracted capacitors between each plate pair to its MIMs.
+- **Open:** the model bench runs at the corners without mismatch, so it takes the OTA offsets
+  at the 3-sigma bounds of the project's ota1_offset and ota2_offset rows (4 mV and 1.5 mV), and
+  the ripple term uses this corner's nominal PSRR, not the worst of the 30 samples. int1_flip
+  gives pole_b = 1.0001 at tt (pole_a 0.99975), a pole magnitude just above 1 that is within
+  the bench's resolution; the product of the pair is below 1 and the model takes both as
+  measured. The bench costs about 270 s of CPU a corner, 200 s of it int1_flip.
+- **What:** at OSR 64 and -3 dBFS the ideal loop itself reaches only about 70 dB, so the
+  finite-gain curve crosses 70 dB where the leakage loss meets that plateau (28.7 dB of A0);
+  a single tone moves the SNDR by up to 1 dB there, so the sweep averages four tones.
+
 ## Layout of the int1 core (layout/int1.tcl, int1 configuration)
 - **What:** caps1 DRC failed M4.d (Metal4 area 0.144 um2) ten times. **Cause:** the trim
   nets' spines joined a single track each, so each spine was a 0.3 um square. **Fix:** every
