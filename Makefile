@@ -71,6 +71,14 @@ crossed: extracted
 	signoff sim benches/crossed.toml switch_window ota1_ac ota2_ac comp clkgen int1_settle dac_trim \
 	  --corner $(CROSSED) --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
 
+# The decimator against the Python model in Icarus with its reset test, and through
+# OpenROAD-flow-scripts on ihp-sg13g2 (about 5 min on two cores).
+.PHONY: logic flow
+logic:
+	signoff sim signoff/dsm.toml logic --out build/logic-run
+flow:
+	signoff sim signoff/dsm.toml flow --out build/flow-run
+
 # SNDR against OTA gain with only the gain finite (model), at OSR 64 and 128.
 doc/finite-gain.png: model/finite_gain.py model/loop.py model/dsp.py model/ideal_loop.py
 	$(PYTHON) model/finite_gain.py --plot $@
