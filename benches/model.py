@@ -11,8 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.blocks import (BlockRunError, capacitors, loop_params, read_noise,  # noqa: E402
-                          run_blocks)
+from model.blocks import (BENCHES, BlockRunError, capacitors, loop_params,  # noqa: E402
+                          read_noise, run_blocks, worst_sample)
 from model.dsp import F_BAND_HZ, FS_HZ, OSR, demodulate, sndr_db  # noqa: E402
 from model.loop import LoopParams, simulate, tone_dbfs  # noqa: E402
 
@@ -57,8 +57,13 @@ def main():
     except BlockRunError as error:
         raise SystemExit(f"block run failed: {error}")
     for bench, values in figures.items():
+        if bench not in BENCHES:
+            continue
         for name, value in values.items():
             print(f"{bench}_{name} = {value:.6g}")
+    print(f"ota1_offset_worst_mv = {worst_sample(figures, 'ota_offset', 'ota1_offset_mv', lambda v: max(v, key=abs)):.4g}")
+    print(f"ota2_offset_worst_mv = {worst_sample(figures, 'ota_offset', 'ota2_offset_mv', lambda v: max(v, key=abs)):.4g}")
+    print(f"ota1_psrr_worst_db = {worst_sample(figures, 'ota1_psrr', 'psrr_db', min):.4g}")
     for name, value in caps.items():
         print(f"{name}_pf = {value * 1e12:.5g}")
 

@@ -9,7 +9,7 @@ or the loop, *medium* where it eats a budget or makes a figure untrustworthy, an
 it costs margin only.
 
 Unless a row says otherwise, the latest result comes from the CI run named in the README
-(``make test`` in a fresh clone, 2026-12-20 20:33 UTC) at the five corners, on the extracted
+(``make test`` in a fresh clone of ea72301, 2026-12-20 23:40 UTC) at the five corners, on the extracted
 int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
 wire loads.
 
@@ -46,7 +46,7 @@ wire loads.
      - medium
      - Feed-forward loop, so y1 carries no signal; A0 >= 60 dB at the swing ends kept as a
        target.
-     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: 59.2 dB at fast_hot, under the 60 dB target (listed as ota1-budget in signoff/pending); the model's A0(y) is not built
+     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: 59.2 dB at fast_hot, under the 60 dB target (listed as ota1-budget in signoff/pending); the model takes A0(y) through the op and both ends, and sndr_peak is 79.75 dB worst, met
    * - DR-5
      - The SC CMFB node has no DC path, so .ac finds a drifted operating point without an
        error.
@@ -106,19 +106,24 @@ wire loads.
      - Power read as a negative current, or a ripple row taken without mismatch.
      - low
      - Power = -mean(i(VDDA)) VDDA + IBIAS power; ripple row on the worst PSRR sample.
-     - ``dsm_tt`` (row ``analog_power``): 0.792 mW at tt, met; ripple row waits for the model
+     - ``dsm_tt`` (row ``analog_power``): 0.792 mW at tt, met; ``model`` (stretch row
+       ``ripple_spur``) with the corner's nominal PSRR, not the worst sample: -107.5 dBFS worst,
+       met
    * - R2-1
      - The trim could only add reference charge.
      - high
-     - Fixed halves 0.968 pF, code 16 nominal, range -3.2 % to +3.0 %.
-     - rows ``trim_range_low``, ``trim_range_high``: -3.39 % and +3.13 % worst, met; tester cases wait for the
-       tester
+     - Fixed halves (0.962 pF, centred on code 16 with the 100 ohm source), code 16 nominal,
+       range -3.4 % to +3.2 %.
+     - rows ``trim_range_low``, ``trim_range_high``: -3.41 % and +3.15 % worst, met; the trim
+       bench trims planted +3 % and -3 % errors on every sample (printed) and the tester's
+       pytest cases to within 0.1 %; ``gain_error_trimmed`` 0.026 % worst of 100 samples, met
    * - R2-2
      - A signed DC error lets a gain error cancel between +x and -x.
      - medium
      - dc_error_pct_fs is the larger absolute error of the two inputs.
      - pytest case with a planted -20 % gain error reads 10 %; ``wholerun.py`` uses the same
-       function
+       function, and ``mean_diff_pct_fs`` takes the larger absolute difference of the two
+       inputs (0.195 % FS worst, met)
    * - RV-1
      - The whole transistor run took about an hour and stopped with 'timestep too small'.
      - high
@@ -128,8 +133,12 @@ wire loads.
    * - RV-2
      - Ideal input sources hide the 24 kohm sampled load of each pin.
      - medium
-     - Input from 100 ohm and 2 pF a pin in every whole-modulator bench and int1 bench.
-     - ``dsm_tt``, ``agree``, ``int1_settle``, ``int1_flip``, ``dac_trim`` decks
+     - Input from 100 ohm and 2 pF a pin in every whole-modulator bench and int1 bench; a
+       source term in the model and the tester; the datasheet gives the input's equivalent load
+       and the source resistance for 0.1 % of gain drift.
+     - ``dsm_tt``, ``agree``, ``int1_settle``, ``int1_flip``, ``dac_trim`` decks; the model's
+       ``input_gain`` (0.9959 at tt) and the trim bench's ``source_term``; the datasheet's
+       section on the analog input
    * - RV-3
      - No leaf carried wire loads or MIM bottom-plate parasitics.
      - medium
@@ -158,7 +167,9 @@ wire loads.
      - high
      - Lock rows added.
      - rows ``dc_conversion_corners``, ``ota1_phase_margin``, ``ota2_phase_margin``,
-       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``: phase-margin rows met; dc_conversion_corners met, 0.232 % FS worst (fast_hot)
+       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``, and the logic rows: phase-margin
+       rows met; dc_conversion_corners met, 0.159 % FS worst (slow_cold); logic_bench 0
+       failures, setup and hold slack 149.1 ns and 0.10 ns, no routing violation, met
    * - RV-8
      - int1 benches started from ngspice's transient fallback, so a figure could depend on
        the start.

@@ -15,24 +15,32 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Figures each block run must print, longest runs first
 BENCHES = {
-    "int1_flip": ["pole_a", "pole_b", "flip_asym_pct"],
+    "int1_pole_pos": ["y0", "y1", "y2", "y3", "y4", "y5"],
+    "int1_pole_neg": ["y0", "y1", "y2", "y3", "y4", "y5"],
     "comp": ["offset_mv", "hysteresis_mv", "delay_ns"],
     "ota1_ac": ["dc_gain_db", "a0_lo_db", "a0_hi_db", "gbw_mhz", "pm_deg", "slew_vus"],
     "ota2_ac": ["dc_gain_db", "a0_lo_db", "a0_hi_db", "gbw_mhz", "pm_deg", "slew_vus"],
     "switch_window": ["wn_hi_v", "wp_lo_v", "wmir_hi_v"],
-    "ota1_psrr": ["psrr_db", "gain_256_db"],
     "ota1_noise": ["ota1_noise_1m_nv"],
 }
-PARALLEL = 2
+# Mismatch runs at this corner, fixed seeds 1 .. SAMPLES: the model takes the worst sample of
+# the OTA offsets and of OTA1's PSRR.
+SAMPLED = {
+    "ota_offset": ["ota1_offset_mv", "ota2_offset_mv"],
+    "ota1_psrr": ["psrr_db"],
+}
+SAMPLES = 30
+MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
+                 "cornerHBT.lib")
+
+# The two int1 pole runs are int1_flip's two transients, run side by side.
+DECKS = {"int1_pole_pos": ("int1_pole", "xs=1"), "int1_pole_neg": ("int1_pole", "xs=-1")}
+PARALLEL = 3
 BOLTZMANN = 1.380649e-23
 VCMO = 0.26                 # OTA output CM, architecture section 1
 V_REF = 0.95 - 0.15         # VREFP - VREFN
 T_TRANSFER = 88e-9          # P2 time left for the charge transfer
 SOURCE_OHM = 100.0          # input source of the pin table, a pin
-# OTA input offsets: the 3-sigma bounds of the project's ota1_offset and ota2_offset rows. The
-# corners run without mismatch, so the model takes the worst sample those rows allow.
-OTA1_OFFSET_V = 4e-3
-OTA2_OFFSET_V = 1.5e-3
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
 
@@ -43,7 +51,12 @@ class BlockRunError(RuntimeError):
 
 def run_deck(bench, header, netlist):
     """Header and netlist of this corner, then the bench deck with $ROOT filled in."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+    deck, preset = DECKS.get(bench, (bench, None))
+    text = (ROOT / "benches" / f"{deck}.sp").read_text().replace("$ROOT", str(ROOT))
+    if preset is not None:
+        if "xs=1\n" not in text:
+            raise BlockRunError(f"{deck}.sp: no 'xs=1' parameter to preset")
+        text = text.replace("xs=1\n", f"{preset}\n", 1)
     title, body = text.split("\n", 1)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
@@ -68,23 +81,51 @@ def read_figures(log, names):
     return found
 
 
-def run_blocks(run_dir, header, netlist, benches=BENCHES, parallel=PARALLEL, log=print):
-    """Every block run in its own folder under run_dir, at most `parallel` at once.
+def mismatch_header(header, seed, path):
+    """A copy of this corner's header with the kit's mismatch sections and the given seed."""
+    text = Path(header).read_text()
+    for lib in MISMATCH_LIBS:
+        text, count = re.subn(rf"^(\.lib\s+\S*{re.escape(lib)}\s+)(\S+)\s*$",
+                              lambda m: f"{m.group(1)}{m.group(2)}_mismatch", text,
+                              flags=re.M | re.I)
+        if count != 1:
+            raise BlockRunError(f"{header}: {count} .lib lines of {lib}, one expected")
+    text, count = re.subn(r"\bseed=\d+", f"seed={seed}", text)
+    if count != 1:
+        raise BlockRunError(f"{header}: {count} seed settings, one expected")
+    Path(path).write_text(text)
+    return path
 
-    Returns ({bench: {figure: value}}, {bench: CPU seconds})."""
+
+def run_blocks(run_dir, header, netlist, benches=BENCHES, parallel=PARALLEL, log=print,
+               sampled=SAMPLED, samples=SAMPLES):
+    """Every block run in its own folder under run_dir, at most `parallel` at once, then the
+    sampled benches once for each seed (runs named BENCH_sN).
+
+    Returns ({run: {figure: value}}, {run: CPU seconds})."""
     run_dir = Path(run_dir)
-    waiting = list(benches)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    names = dict(benches)
+    decks = {bench: (bench, header) for bench in benches}
+    for seed in range(1, samples + 1):
+        seeded = mismatch_header(header, seed, run_dir / f"mismatch_s{seed}.spice")
+        for bench, figures_needed in sampled.items():
+            names[f"{bench}_s{seed}"] = figures_needed
+            decks[f"{bench}_s{seed}"] = (bench, seeded)
+    waiting = list(names)
     jobs, figures, cpu = {}, {}, {}
 
     def start(bench):
         folder = run_dir / bench
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(run_deck(bench, header, netlist))
+        deck, deck_header = decks[bench]
+        (folder / "run.sp").write_text(run_deck(deck, deck_header, netlist))
         out = open(folder / "run.log", "w")
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT)
         jobs[proc.pid] = (bench, proc, out, time.time())
-        log(f"started {bench} in {folder}")
+        if bench in benches:
+            log(f"started {bench} in {folder}")
 
     try:
         while waiting or jobs:
@@ -97,11 +138,13 @@ def run_blocks(run_dir, header, netlist, benches=BENCHES, parallel=PARALLEL, log
             out.close()
             code = os.waitstatus_to_exitcode(status)
             cpu[bench] = usage.ru_utime + usage.ru_stime
-            log(f"{bench} done: {cpu[bench]:.1f} s of CPU, {time.time() - begun:.0f} s of wall time")
+            if bench in benches:
+                log(f"{bench} done: {cpu[bench]:.1f} s of CPU, "
+                    f"{time.time() - begun:.0f} s of wall time")
             if code != 0:
                 raise BlockRunError(f"{bench}: ngspice exited with {code}; "
                                     f"see {run_dir / bench / 'run.log'}")
-            figures[bench] = read_figures(run_dir / bench / "run.log", benches[bench])
+            figures[bench] = read_figures(run_dir / bench / "run.log", names[bench])
     finally:
         for _, proc, out, _ in jobs.values():
             proc.kill()
@@ -226,6 +269,28 @@ def capacitors(netlist, header):
 
 # ---- loop parameters -----------------------------------------------------------------
 
+def worst_sample(figures, bench, name, pick):
+    """The worst of a sampled figure over every BENCH_sN run; pick chooses it."""
+    values = [v[name] for run, v in figures.items() if re.fullmatch(rf"{bench}_s\d+", run)]
+    if not values:
+        raise BlockRunError(f"no sampled runs of {bench} for {name}")
+    return pick(values)
+
+
+def poles(figures):
+    """int1's pole magnitudes (pole_a, pole_b) as int1_flip takes them from its two runs.
+
+    The difference of the runs with opposite presets cancels the offset: dy[n] = -p dy[n-1].
+    Cycles A+1, A+3 and A+5 use one orientation (pole_b), A+2 and A+4 the other (pole_a)."""
+    pos, neg = figures["int1_pole_pos"], figures["int1_pole_neg"]
+    d = [pos[f"y{k}"] - neg[f"y{k}"] for k in range(6)]
+    if any(abs(v) < 1e-6 for v in d):
+        raise BlockRunError(f"int1 pole runs: a difference of the presets is zero ({d})")
+    pole_b = -(d[1] / d[0] + d[3] / d[2] + d[5] / d[4]) / 3
+    pole_a = -(d[2] / d[1] + d[4] / d[3]) / 2
+    return pole_a, pole_b
+
+
 def loop_params(figures, caps, noise, temp_c):
     """LoopParams from the block runs (figures as run_blocks returns them), the capacitors
     (capacitors()), the OTA1 noise (read_noise()) and the temperature in C."""
@@ -255,7 +320,11 @@ def loop_params(figures, caps, noise, temp_c):
     gbw1 = ota1["gbw_mhz"] * 1e6
     ota_v2 = sampled_noise_v2(*noise, feedback1)
 
-    supply1 = 10 ** (-figures["ota1_psrr"]["psrr_db"] / 20)
+    # worst mismatch samples of this corner
+    offset1 = 1e-3 * worst_sample(figures, "ota_offset", "ota1_offset_mv", lambda v: max(v, key=abs))
+    offset2 = 1e-3 * worst_sample(figures, "ota_offset", "ota2_offset_mv", lambda v: max(v, key=abs))
+    psrr1 = worst_sample(figures, "ota1_psrr", "psrr_db", min)
+    supply1 = 10 ** (-psrr1 / 20)
     # Clip y where the mirror's output switch leaves its 50 ohm budget: that switch joins Ci
     # to the OTA output, and it still conducts well past the unit switch's window edge.
     clip = 2 * (figures["switch_window"]["wmir_hi_v"] - VCMO) / FULL_SCALE_V
@@ -268,7 +337,7 @@ def loop_params(figures, caps, noise, temp_c):
         a0_1_db=(ota1["a0_lo_db"], ota1["dc_gain_db"], ota1["a0_hi_db"]),
         a0_2_db=(ota2["a0_lo_db"], ota2["dc_gain_db"], ota2["a0_hi_db"]),
         k1=k1, k2=k2,
-        pole_a=figures["int1_flip"]["pole_a"], pole_b=figures["int1_flip"]["pole_b"],
+        pole_a=poles(figures)[0], pole_b=poles(figures)[1],
         gbw1_hz=gbw1, gbw2_hz=ota2["gbw_mhz"] * 1e6,
         slew1_vus=ota1["slew_vus"], slew2_vus=ota2["slew_vus"],
         feedback1=feedback1, feedback2=feedback2, t_transfer_s=T_TRANSFER,
@@ -276,7 +345,7 @@ def loop_params(figures, caps, noise, temp_c):
         ota_noise_rms=math.sqrt(ota_v2) / FULL_SCALE_V,
         comp_offset=1e-3 * figures["comp"]["offset_mv"] / adder_scale,
         comp_hysteresis=1e-3 * figures["comp"]["hysteresis_mv"] / adder_scale,
-        y1_dc=OTA1_OFFSET_V * y_per_v1, y2_dc=OTA2_OFFSET_V * y_per_v2,
+        y1_dc=offset1 * y_per_v1, y2_dc=offset2 * y_per_v2,
         y1_per_supply_v=supply1 * y_per_v1, y2_per_supply_v=supply1 * y_per_v2,
         ci1_mismatch=(caps["ci1a"] - caps["ci1b"]) / ci1,
         ci2_mismatch=(caps["ci2a"] - caps["ci2b"]) / ci2,

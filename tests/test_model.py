@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ideal_loop  # noqa: E402
-from model.blocks import (BlockRunError, capacitors, loop_params, read_figures,  # noqa: E402
+from model.blocks import (BlockRunError, capacitors, loop_params, mismatch_header, read_figures,  # noqa: E402
                           read_noise, sampled_noise_v2)
 from model.dsp import FS_HZ, demodulate  # noqa: E402
 from model.finite_gain import crossing, sweep  # noqa: E402
@@ -195,13 +195,28 @@ def test_read_noise_refuses_a_garbled_file(tmp_path):
         read_noise(path)
 
 
+def pole_runs(pole_a, pole_b, offset=0.013):
+    """The two int1 pole runs for given poles: dy alternates orientations, both runs share
+    the offset term."""
+    d = [0.18]
+    for k in range(1, 6):
+        d.append(-(pole_b if k % 2 else pole_a) * d[-1])
+    pos = {f"y{k}": offset + v / 2 for k, v in enumerate(d)}
+    neg = {f"y{k}": offset - v / 2 for k, v in enumerate(d)}
+    return pos, neg
+
+
 def block_figures():
+    pos, neg = pole_runs(0.9997, 0.9998)
     ota = {"dc_gain_db": 70.0, "a0_lo_db": 69.0, "a0_hi_db": 69.0, "gbw_mhz": 37.0,
            "slew_vus": 38.0}
     return {"ota1_ac": ota, "ota2_ac": dict(ota, gbw_mhz=24.0, slew_vus=14.0),
-            "int1_flip": {"pole_a": 0.9997, "pole_b": 0.9998},
+            "int1_pole_pos": pos, "int1_pole_neg": neg,
             "comp": {"offset_mv": 0.5, "hysteresis_mv": 0.1},
-            "ota1_psrr": {"psrr_db": 60.0}, "switch_window": {"wn_hi_v": 0.33, "wmir_hi_v": 0.39}}
+            "switch_window": {"wn_hi_v": 0.33, "wmir_hi_v": 0.39},
+            "ota_offset_s1": {"ota1_offset_mv": 1.0, "ota2_offset_mv": -0.4},
+            "ota_offset_s2": {"ota1_offset_mv": -2.0, "ota2_offset_mv": 0.3},
+            "ota1_psrr_s1": {"psrr_db": 70.0}, "ota1_psrr_s2": {"psrr_db": 60.0}}
 
 
 def block_caps(ci2=2e-12):
@@ -223,3 +238,29 @@ def test_loop_params_follow_the_capacitors():
     # 0.5 mV at the comparator is 0.5 mV x 13 / 0.2 V of q
     assert good.comp_offset == pytest.approx(0.5e-3 * 13 / 0.2)
     assert good.y1_clip == pytest.approx(2 * (0.39 - 0.26) / 0.2)
+    assert good.pole_a == pytest.approx(0.9997) and good.pole_b == pytest.approx(0.9998)
+    # worst samples: -2 mV on OTA1, -0.4 mV on OTA2, 60 dB of PSRR
+    assert good.y1_dc < 0 and good.y2_dc < 0
+    assert good.y1_dc / good.y2_dc == pytest.approx(
+        (2.0 * (1 + 0.5 * (8 + 0.968 * 2 + 0.124) / 16)) / (0.4 * (1 + 0.5 * 0.5 / 2)))
+    assert good.y1_per_supply_v * 0.2 == pytest.approx(
+        1e-3 * (1 + 0.5 * (8 + 0.968 * 2 + 0.124) / 16))
+
+
+def test_mismatch_header_takes_the_kit_sections_and_seed(tmp_path):
+    libs = "/kit/models"
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n" + "".join(
+        f".lib {libs}/{lib} {section}\n" for lib, section in
+        (("cornerMOSlv.lib", "mos_ss"), ("cornerMOShv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"),
+         ("cornerCAP.lib", "cap_wcs"), ("cornerHBT.lib", "hbt_wcs"), ("cornerDIO.lib", "dio_ss")))
+        + ".option seed=1 method=gear reltol=1e-4\n.temp -20\n")
+    text = mismatch_header(header, 7, tmp_path / "m7.spice").read_text()
+    assert "cornerMOSlv.lib mos_ss_mismatch" in text and "cornerCAP.lib cap_wcs_mismatch" in text
+    assert "cornerDIO.lib dio_ss\n" in text
+    assert "seed=7 method=gear" in text and "seed=1" not in text
+
+    # a header without the capacitor section must fail
+    header.write_text(header.read_text().replace(f".lib {libs}/cornerCAP.lib cap_wcs\n", ""))
+    with pytest.raises(BlockRunError):
+        mismatch_header(header, 7, tmp_path / "bad.spice")

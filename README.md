@@ -12,8 +12,10 @@ thesis, Telecom ParisTech (2010), section 3.3.
 Every analog block is on transistors. The first integrator's core (ota1, caps1, mirror1) is
 drawn in Magic and every figure that involves it is taken on its C-only extraction; the other
 leaves are schematics with estimated wire loads and MIM bottom-plate parasitics. The whole
-transistor modulator digitizes a chopped DC input at every corner. The error-and-noise model,
-the trim tester, the logic and the datasheet are not built yet (see `signoff/pending`).
+transistor modulator digitizes a chopped DC input at every corner. A Python error-and-noise
+model, fed at each corner by block simulations that its own bench runs, gives the SNDR; a
+Python tester trims the gain; a SystemVerilog demodulator and sinc2 decimator goes through
+OpenROAD. `doc/datasheet.md` is the datasheet.
 
 ## Block diagram
 
@@ -60,83 +62,92 @@ the source resistance enters the gain: keep it at or below 100 ohm, or buffer th
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
-an empty HOME, started 2026-12-20 20:33 UTC on commit 37e4f46 (its table is
+an empty HOME, started 2026-12-20 23:40 UTC on commit ea72301 (its table is
 `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its C-only
-extraction, with its parallel fingers merged; every other cell on its schematic with estimated
-wire loads. In that run ota1_output_cm read 49 mV at slow_cold from a transient-fallback
-operating point; the figure in its row is from the ota1_ac bench rerun with gmin stepping first
-(`noopiter`), the one change after that commit. "Worst" is the worst of
-the five corners (tt; slow_cold ss 1.14 V -20 C; slow_hot ss 1.14 V 85 C; fast_hot ff 1.26 V
-85 C; fast_cold ff 1.26 V -20 C) unless the row names fewer.
+extraction with its parallel fingers merged, every other cell on its schematic with estimated
+wire loads; the model rows come from the error-and-noise model fed by that corner's block
+simulations. "Worst" is the worst of the five corners (tt; slow_cold ss 1.14 V -20 C;
+slow_hot ss 1.14 V 85 C; fast_hot ff 1.26 V 85 C; fast_cold ff 1.26 V -20 C) unless the row
+names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 
-| row (locked unless marked) | limit | worst figure | where | status |
-|---|---|---|---|---|
-| dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.171 % at tt; 0.232 % worst | tt; fast_hot | met |
-| analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.792 mW | tt | met |
-| ota1_dc_gain (extracted) | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | met |
-| int1_settling (extracted core, real clkgen phases) | <= 85 ns | 62.1 ns | fast_hot | met |
-| ota1_psrr, worst of 30 samples (extracted) | >= 30 dB | 75.4 dB | tt, sample 21 | met |
-| ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | met |
-| ota1_cm_phase_margin, ota2_cm_phase_margin | >= 45 deg | 70.5 deg, 48.0 deg | fast_hot | met |
-| sndr_peak, gain_error_trimmed, model_agreement, logic rows | | - | - | not built |
-| switch_budget (project) | <= 1 | 0.72 | slow_hot | met |
-| ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 2.66 mV | fast_hot | met |
-| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | 6.71 mV, 8.97 mV | tt | met |
-| ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | met |
-| int1_flip_symmetry (project, extracted) | <= 0.05 % | 0.044 % | fast_cold | met |
-| comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | met |
-| comp_hysteresis, comp_offset (project; offset 3 sigma of 30 samples) | <= 1 mV, +-10 mV | 0.077 mV, -5.31 mV | slow_cold, tt | met |
-| trim_range_low / _high (project): codes 0 and 31 against 16 | <= -3.1 % / >= 2.9 % | -3.39 % / +3.13 % | slow_cold | met |
-| dac_sign (project) | 1 | 1 | all | met |
-| clock_nonoverlap (project) | >= 2 ns | 2.19 ns | fast_cold | met |
-| clock_mirror_early, clock_mirror_after_p1, clock_p1e_lead (project) | >= 0.3, 0.1, 1 ns | 0.45, 0.29, 1.35 ns | fast corners | met |
-| clock_chop, clock_mirror, clock_latch, clock_p2d, clock_reset, clock_reset_mismatch (project) | 1 | 1 | all | met |
+| row (locked unless marked) | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| sndr_peak | >= 76 dB | 79.75 dB (80.32 at tt) | slow_hot | model | met |
+| sndr_peak_80 (stretch) | >= 80 dB | 79.75 dB | slow_hot | model | missed, stretch |
+| ripple_spur (stretch), 50 mV at 1 kHz | <= -100 dBFS | -107.5 dBFS | fast_hot | model | met |
+| gain_error_trimmed, 20 samples a corner | +-0.25 % | 0.026 % | tt, sample 18 | model | met |
+| model_agreement (sinc2 means, +-0.5 FS) | <= 0.5 % FS | 0.195 % FS | slow_cold | model, extracted | met |
+| dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.122 % at tt; 0.159 % worst | tt; slow_cold | extracted | met |
+| analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.792 mW | tt | extracted | met |
+| ota1_dc_gain | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | extracted | met |
+| int1_settling (real clkgen phases) | <= 85 ns | 62.0 ns | fast_hot | extracted | met |
+| ota1_psrr, worst of 30 samples | >= 30 dB | 75.4 dB | tt, sample 21 | extracted | met |
+| ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | extracted, schematic | met |
+| ota1_cm_phase_margin, ota2_cm_phase_margin | >= 45 deg | 70.5 deg, 48.0 deg | fast_hot | extracted, schematic | met |
+| logic_bench (Icarus against the model, reset test) | 0 failures | 0 | | logic | met |
+| logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 149.1 ns, 0.10 ns | | routed logic | met |
+| logic_route_violations | 0 | 0 | | routed logic | met |
+| switch_budget (project) | <= 1 | 0.72 | slow_hot | schematic | met |
+| ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 2.66 mV | fast_hot | extracted, schematic | met |
+| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | 6.71 mV, 8.97 mV | tt | extracted, schematic | met |
+| ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | extracted, schematic | met |
+| int1_flip_symmetry (project) | <= 0.05 % | 0.045 % | fast_cold | extracted | met |
+| comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | schematic | met |
+| comp_hysteresis, comp_offset (project; offset 3 sigma of 30 samples) | <= 1 mV, +-10 mV | 0.077 mV, -5.31 mV | slow_cold, tt | schematic | met |
+| trim_range_low / _high (project): codes 0 and 31 against 16 | <= -3.1 % / >= 2.9 % | -3.41 % / +3.15 % | slow_cold | extracted | met |
+| dac_sign (project) | 1 | 1 | all | extracted | met |
+| clock_nonoverlap (project) | >= 2 ns | 2.19 ns | fast_cold | schematic | met |
+| clock_mirror_early, clock_mirror_after_p1, clock_p1e_lead (project) | >= 0.3, 0.1, 1 ns | 0.45, 0.29, 1.35 ns | fast corners | schematic | met |
+| clock_chop, clock_mirror, clock_latch, clock_p2d, clock_reset, clock_reset_mismatch (project) | 1 | 1 | all | schematic | met |
 
 The int1 configuration (DRC, LVS, extraction and one row a drawn cell) ends SIGNOFF PASS: DRC
-clean and LVS matched for ota1 (135 x 205 um), caps1 (312 x 464 um) and mirror1 (43 x 19 um);
-OTA1 A0 61.3 dB worst, Ci_a against Ci_b 0.0073 %, mirror switches 36 and 31 ohm worst.
-
-Block figures from the same run (tt; worst corner in brackets): OTA1 on its extraction A0
-70.3 dB (61.3, fast_hot), unity-gain 37.1 MHz (28.6, slow_hot), 0.68 mW; OTA2 A0 75.1 dB (63.8,
-fast_hot), 0.18 mW; comparator decision 3.1 ns at 1 mV (4.0, slow_cold), offset 1.7 mV sigma;
-non-overlap 2.7 ns (2.18, fast_cold), P2D 5.6 ns after P2 (4.6 to 6.9 over the corners).
-A whole-modulator run of 274 cycles costs 158 to 165 time points a cycle and 4.7 to 4.9
-Newton iterations a point: 666 s of CPU on an idle machine (262 cycles at tt) and 930 to 993 s
-in CI, where twelve such runs share the machine with the other benches. That misses the
-architecture's budget of 10 min for 322 cycles (`whole-run-cpu` in `signoff/pending`; see
-`doc/ci-times.md`).
+clean and LVS matched for ota1 (135 x 205 um), caps1 (312 x 464 um) and mirror1 (43 x 19 um).
+The model's noise at -4 dBFS: quantization -85.7 dBc, kT/C -84.7 to -87.1 dBc, OTA1 -84.5 to
+-85.7 dBc (an estimate from .noise). A whole-modulator run of 274 cycles costs 161 to 167 time
+points a cycle and 4.7 to 4.9 Newton iterations a point, 892 to 966 s of CPU in CI, where
+twelve such runs share the machine with the other benches. That misses the architecture's
+budget of 10 min for 322 cycles (`whole-run-cpu` in `signoff/pending`; see `doc/ci-times.md`).
 
 ## Set-up
 
-The project needs the chip machine's tools (ngspice, xschem, Magic, netgen, KLayout, the IHP
-SG13G2 kit under `$PDK_ROOT`) and **`signoff`**, the project's sign-off command. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
-that fails stands in `signoff/pending`.
+The project needs the chip machine's tools (ngspice, xschem, Magic, netgen, KLayout, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`) and **`signoff`**, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
+fails stands in `signoff/pending`.
 
     make demo    # draws the int1 layout, then runs the modulator at tt on chopped DC inputs
                  # of +-0.5 FS and prints the sinc2 results, power and run cost
     make test    # pytest, netlist check, layout, both sign-off configurations, signoff/pending
 
-`.ci/run` installs what it uses and calls `make test`. `make netlists` regenerates
-`cells/*.spice` from the schematics; `make crossed` runs the short benches at the crossed
-corners of `benches/crossed.toml` (outside CI).
+`.ci/run` installs what it uses and calls `make test`. Other targets: `make netlists`
+regenerates `cells/*.spice` from the schematics; `make logic` and `make flow` run the
+decimator's Icarus bench and its OpenROAD flow; `make plots` remakes the datasheet's plots from
+their own sign-off runs; `make finite-gain` redraws the finite-gain sweep; `make crossed` runs
+the short benches at the crossed corners of `benches/crossed.toml` (outside CI).
 
 ### Python package (`model/`)
-`pip install -r requirements.txt` (numpy, pytest). `model.dsp` is the tester's signal
-processing: `demodulate(OUT, CHOP)` gives d = s v (CHOP = 0 is s = +1, OUT = 1 is v = +1),
-`sinc2_decimate` / `sinc2_last` apply sinc2 by 128 (two 128-tap moving averages, 255 taps,
-unity DC gain, 40 kS/s), `dc_from_bits` reads a chopped DC input from the last full sinc2
-output, and `worst_dc_error_pct_fs` reports the largest absolute DC error over several inputs,
-so a gain error cannot cancel between +x and -x. `sndr_db` measures SNDR over the band from a
-Blackman-Harris-windowed FFT of a coherent tone. `model.ideal_loop.simulate` is the ideal loop
-of the architecture, section 2. `python3 -m pytest -q tests` checks these on inputs of known
-value.
+`pip install -r requirements.txt` (numpy, pytest, and matplotlib for the plots).
+
+| module | what it holds |
+|---|---|
+| `model.dsp` | the tester's signal processing: `demodulate(OUT, CHOP)` (d = s v, CHOP = 0 is s = +1, OUT = 1 is v = +1), `sinc2_decimate` and `sinc2_last` (255 taps, unity DC gain), `worst_dc_error_pct_fs`, `sndr_db` |
+| `model.ideal_loop` | the ideal loop of the architecture, section 2 |
+| `model.loop` | the error-and-noise model: `LoopParams` (every term; the defaults give the ideal loop), `simulate`, `chopped_dc` (the agree bench's window) |
+| `model.blocks` | the block simulations at one corner through the sign-off's header and netlist, the capacitors read from the netlist, and `loop_params` |
+| `model.tester` | the trim procedure: gain from two DC inputs, code picked at 27 C and held |
+| `model.finite_gain` | SNDR against OTA gain with only the gain finite |
+
+`python3 -m pytest -q tests` checks them on inputs of known value, and the decimator's vector
+writer against the model.
 
 ## Documents
+- `doc/datasheet.md`: the datasheet.
 - `doc/design_review.rst`: the review table (DR-1 to DR-14, R2-1, R2-2, RV-1 to RV-8), with
   the test or run for each and its latest result.
 - `doc/design-notes.md`: each design failure met, its cause and its fix, and the crossed-corner
   runs.
 - `doc/ci-times.md`: per-bench run times and the cost of a whole-modulator run.
-- `doc/layout-*.png`: the drawn int1 cells, made by `layout/pictures.py` from the layout that
-  `make layout` builds.
+- `doc/*.png`: the datasheet's plots, made by `doc/plots.py` (`make plots`) and
+  `model/finite_gain.py`, and the drawn int1 cells, made by `layout/pictures.py` from the
+  layout that `make layout` builds.

@@ -1,9 +1,8 @@
 # CI times
 
-The figures below come from one `.ci/run` in a fresh clone on this 8-core machine, started
-2026-12-20 20:33 UTC on commit 37e4f46, and from whole-modulator runs made outside CI the same
-day (named as such). A later machine may have only two cores; a two-core run was not tried, and
-the twelve whole-modulator runs alone would need about two hours of it.
+Whole-modulator runs made outside CI are named as such; the bench times come from the CI run
+named below. A later machine may have only two cores. A two-core run was not tried: the CPU
+seconds of the CI run below come to about 17,000, so it would take well over two hours there.
 
 ## Whole-modulator runs
 
@@ -17,6 +16,9 @@ the twelve whole-modulator runs alone would need about two hours of it.
 | merged parallel devices in the drawn cells, tt (outside CI) | 40 | 121 | 20 % | 4.4 a try | 92 s (160 s with every finger) |
 | merged, clock breakpoints after each edge, tt, idle machine (outside CI) | 262 | 156 | 17 % | 5.0 | 666 s |
 | the same at the five corners, ten runs side by side (outside CI) | 274 | 152 to 158 | 17 to 19 % | 4.8 to 5.0 | 631 to 685 s |
+| chgtol 1e-13, tt (outside CI, rejected: y2 moved 2.5 mV) | 40 | 110 | 9 % | 5.0 | 27 % fewer iterations |
+| chgtol 3e-14, tt (outside CI) | 40 | 133 | 14 % | 5.2 | 9 % fewer iterations |
+| in CI of ea72301, twelve runs beside every other bench | 274 | 161 to 167 | 16 % | 4.7 to 4.9 | 892 to 966 s |
 
 The budget is 10 min of CPU for a 322-cycle run at every corner, 1.86 s a cycle. The runs
 take 2.4 to 2.6 s a cycle, so the budget is missed by about a third (`whole-run-cpu` in
@@ -25,20 +27,35 @@ which adds up to one more run's CPU at that corner.
 
 ## Bench times in the CI run
 
+The figures below are wall times from one `.ci/run` in a fresh clone with an empty HOME,
+started 2026-12-20 23:40 UTC on commit ea72301 on this 8-core machine. The sign-off command runs
+the benches side by side, so a bench's wall time includes its share of the load.
+
 | bench | runs | wall time of one run |
 |---|---|---|
-| switch_window | 5 corners | about 5 s |
-| ota1_ac, ota2_ac | 5 corners each | about 20 s |
-| ota1_psrr, ota_offset | 30 samples each | 1 to 2 s |
-| clkgen | 5 corners, 10 samples | 17 to 29 s (reltol 1e-4) |
-| comp | 5 corners, 30 samples | 6 to 43 s |
-| int1_settle, int1_flip, dac_trim | 5 corners each | 1 to 4 min |
-| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each, all twelve side by side | 1591 to 1683 s (930 to 993 s of CPU each, no run restarted) |
-| int1 configuration (DRC, LVS, extraction, rows) | once | about 40 s |
-| planted faults of dsm (two pytest cases, dac_swapped through dac_trim at five corners) | once | 563 s |
+| switch_window, ota1_ac, ota2_ac | 5 corners each | 28 to 98 s |
+| ota1_psrr, ota_offset | 30 samples each | 1 s |
+| clkgen | 5 corners, 10 samples | 21 to 26 s |
+| comp | 5 corners, 30 samples | 10 to 84 s |
+| int1_settle, int1_flip | 5 corners each | 202 to 390 s |
+| dac_trim, dac_sign | 5 corners each | 122 to 243 s, 78 to 85 s |
+| trim | 5 corners, 20 samples | 3 to 8 s |
+| model | 5 corners | 277 to 291 s (290 to 330 s of CPU) |
+| logic | once | 1 s |
+| flow | once, two cores | 603 s |
+| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each (agree also runs its model half), all side by side | 1790 to 1894 s (892 to 966 s of CPU a run, no run restarted) |
 
-The whole `.ci/run` took about 46 minutes (20:33 to 21:19 UTC), over the 30 minute aim. The
-twelve whole-modulator runs take 28 minutes of it, because each needs about 1000 s of CPU when
-they share the machine with the block benches (666 s alone), and the planted DAC fault follows
-with 9 minutes. CI's own limit is two hours, so one restarted run (at most another 28 minutes)
-still fits.
+| phase of `.ci/run` | wall time |
+|---|---|
+| pip, pytest, netlist check, layout and extraction, int1 configuration | about 1 min |
+| dsm sign-off, every row (`spec`) | 2576 s |
+| dsm planted faults (`faults`: five, run side by side, each at two runs at a time) | 1026 s |
+| whole `.ci/run` | 3664 s (61 min) |
+
+The whole CI takes 61 minutes, twice the architecture's 30 minute aim (`ci-time` in
+`signoff/pending`). The aim is out of reach while a whole-modulator run costs what it does:
+the twelve runs alone need about 11,400 s of CPU under load, and the model, the agree bench's
+model halves, the trim samples, the flow and the block benches add about 5,500 s, so even a
+perfect packing onto eight cores takes 35 minutes before the faults. The faults then rerun
+their rows at every corner, two runs at a time; the planted Ci2 fault reruns the model bench
+five times, which set the fault phase's length.

@@ -330,12 +330,28 @@ measured by the bench named, at the corner named.
   against Cs1's sampled load (-0.41 %, RV-2) and the extracted wiring between the plates.
   **Fix:** the model's input term carries 1 - Rs/(Rs + 1/(Cs1 fs)), and the capacitor reader
   adds the extracted capacitors between each plate pair to its MIMs.
-- **Open:** the model bench runs at the corners without mismatch, so it takes the OTA offsets
-  at the 3-sigma bounds of the project's ota1_offset and ota2_offset rows (4 mV and 1.5 mV), and
-  the ripple term uses this corner's nominal PSRR, not the worst of the 30 samples. int1_flip
+- **What:** the first model bench ran at the corners without mismatch, so it took the OTA
+  offsets at the 3-sigma bounds of the project's offset rows (4 mV and 1.5 mV, numbers typed in)
+  and the ripple term at the corner's nominal PSRR (128 dB at tt). **Fix:** the bench makes a
+  mismatch copy of the corner's header (the kit's `_mismatch` sections, seeds 1 to 30) and runs
+  ota_offset and ota1_psrr for each seed; the model takes the worst sample of each. int1_flip
   gives pole_b = 1.0001 at tt (pole_a 0.99975), a pole magnitude just above 1 that is within
   the bench's resolution; the product of the pair is below 1 and the model takes both as
   measured. The bench costs about 270 s of CPU a corner, 200 s of it int1_flip.
+- **What:** the planted Ci2 fault reruns the model bench at every corner, two corners at a
+  time, and took most of the 17 min of the fault phase in CI. **Cause:** the model's int1_flip
+  run is two 10-cycle transients in one deck (200 s of CPU). **Fix:** the circuit of int1_flip
+  moved into benches/int1_flip.inc; the model runs benches/int1_pole.sp twice side by side
+  (presets +1 and -1) and takes the poles from the difference exactly as int1_flip does (tt:
+  0.99975 and 1.0001, as int1_flip prints), three block runs at a time: 2.5 min of wall time a
+  corner in place of 4.5.
+- **Open:** at code 16 the transistors read a gain 0.16 % to 0.32 % above 1 (CI of ea72301),
+  while the model and the tester, from the extracted capacitors, the source term and A0, put it
+  0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
+  +-0.5 FS means (bar 0.5 %). The missing 0.2 % to 0.4 % was not traced (candidates: charge
+  injection of the DAC and sampling switches, and the schematic wire loads of front1, which the
+  model does not read). A production trim measures the part itself, so it would hold code 16 or
+  17.
 - **What:** at OSR 64 and -3 dBFS the ideal loop itself reaches only about 70 dB, so the
   finite-gain curve crosses 70 dB where the leakage loss meets that plateau (28.7 dB of A0);
   a single tone moves the SNDR by up to 1 dB there, so the sweep averages four tones.
