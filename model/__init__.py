@@ -1,4 +1,4 @@
-"""dsm model package: the tester's signal processing (dsp) and the ideal loop (ideal_loop)."""
+"""dsm model package"""
 from .dsp import (FS_HZ, F_BAND_HZ, OSR, R, FULL_SCALE_V, SNDR, bit_value, blackman_harris,
                   chop_sign, dc_error_pct_fs, dc_from_bits, demodulate, sinc2_decimate,
                   sinc2_last, sinc2_taps, sndr_db, worst_dc_error_pct_fs)

@@ -1,19 +1,9 @@
-"""Tester-side signal processing for dsm: demodulation, sinc2 decimation, DC error, SNDR.
-
-Conventions (Architecture, sections 1 and 2):
-- fs = 5.12 MHz, band 20 kHz, OSR = 128, full scale FS = 0.2 V differential peak.
-- The chip outputs the bitstream OUT and the chop sign CHOP, which change together.
-  OUT = 1 means v = +1, OUT = 0 means v = -1.
-  CHOP = 0 means s = +1, CHOP = 1 means s = -1; after reset s[n] = (-1)^n.
-- The demodulated bitstream is d[n] = s[n] v[n]: a low-pass bitstream whose mean is x / FS.
-- Decimation is sinc2 by R = 128: two R-tap moving averages in cascade, 2R - 1 = 255 taps,
-  unity DC gain, output rate fs / R = 40 kS/s.
-All signal values here are in units of FS.
-"""
+"""Tester signal processing of dsm"""
 from collections import namedtuple
 
 import numpy as np
 
+# Signals in units of FS. OUT = 1 is v = +1; CHOP = 0 is s = +1, and s[n] = (-1)^n after reset.
 FS_HZ = 5.12e6          # sampling (clock) frequency
 F_BAND_HZ = 20e3        # signal band
 OSR = 128               # fs / (2 f_band)

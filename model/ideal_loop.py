@@ -1,17 +1,4 @@
-"""Ideal behavioural loop of dsm (no circuit), in the y (circuit) domain.
-
-Architecture, section 2, with signals in units of FS and s[n] = (-1)^n:
-
-    u[n]  = s[n] x[n]                               input chopper
-    y1[n] = -y1[n-1] - a1 (u[n-1] - v[n-1])         a1 = 0.5
-    y2[n] = -y2[n-1] - a2 y1[n-1]                   a2 = 0.25
-    q[n]  = u[n] + 4 y1[n] + 8 y2[n]                passive adder, weights 1:4:8
-    v[n]  = sign(q[n])                              v = +1 when q >= 0
-
-Multiplying by s gives the low-pass feed-forward loop with NTF (1 - z^-1)^2 and STF 1, so the
-demodulated bitstream d = s v has mean x. The run starts at n = 0 from the state
-(y1[0], y2[0]); reset clears the integrating capacitors, so the default state is (0, 0).
-"""
+"""Ideal loop of dsm"""
 from collections import namedtuple
 
 import numpy as np
@@ -26,6 +13,10 @@ LoopRun.__doc__ = """One run of the ideal loop: OUT and CHOP bits as the chip gi
 
 def simulate(x, n0_state=(0.0, 0.0), a1=A1, a2=A2):
     """Run the ideal loop on the input x[n] (units of FS, one value a sample).
+
+    In the y domain with s[n] = (-1)^n and u = s x: y1[n] = -y1[n-1] - a1 (u[n-1] - v[n-1]),
+    y2[n] = -y2[n-1] - a2 y1[n-1], q[n] = u[n] + 4 y1[n] + 8 y2[n], v[n] = sign(q[n]) with
+    v = +1 at q = 0. Reset clears the integrating capacitors, so the default state is (0, 0).
 
     n0_state = (y1[0], y2[0]). Returns LoopRun(out, chop, y1, y2)."""
     x = np.asarray(x, dtype=float)
