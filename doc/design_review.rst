@@ -9,7 +9,7 @@ or the loop, *medium* where it eats a budget or makes a figure untrustworthy, an
 it costs margin only.
 
 Unless a row says otherwise, the latest result comes from the CI run named in the README
-(``make test`` in a fresh clone of ea72301, 2026-12-20 23:40 UTC) at the five corners, on the extracted
+(``make test`` in a fresh clone of 7585d55, 2026-12-21 00:57 UTC) at the five corners, on the extracted
 int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
 wire loads.
 
@@ -46,7 +46,7 @@ wire loads.
      - medium
      - Feed-forward loop, so y1 carries no signal; A0 >= 60 dB at the swing ends kept as a
        target.
-     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: 59.2 dB at fast_hot, under the 60 dB target (listed as ota1-budget in signoff/pending); the model takes A0(y) through the op and both ends, and sndr_peak is 79.75 dB worst, met
+     - ``ota1_ac`` prints ``a0_lo_db`` and ``a0_hi_db``: 59.2 dB at fast_hot, under the 60 dB target (listed as ota1-budget in signoff/pending); the model takes A0(y) through the op and both ends, and sndr_peak is 80.36 dB worst, met
    * - DR-5
      - The SC CMFB node has no DC path, so .ac finds a drifted operating point without an
        error.
@@ -107,7 +107,7 @@ wire loads.
      - low
      - Power = -mean(i(VDDA)) VDDA + IBIAS power; ripple row on the worst PSRR sample.
      - ``dsm_tt`` (row ``analog_power``): 0.792 mW at tt, met; ``model`` (stretch row
-       ``ripple_spur``) with the corner's nominal PSRR, not the worst sample: -107.5 dBFS worst,
+       ``ripple_spur``) with the worst of 30 PSRR samples at each corner: -108.5 dBFS worst,
        met
    * - R2-1
      - The trim could only add reference charge.

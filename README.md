@@ -62,7 +62,7 @@ the source resistance enters the gain: keep it at or below 100 ohm, or buffer th
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
-an empty HOME, started 2026-12-20 23:40 UTC on commit ea72301 (its table is
+an empty HOME, started 2026-12-21 00:57 UTC on commit 7585d55 (its table is
 `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its C-only
 extraction with its parallel fingers merged, every other cell on its schematic with estimated
 wire loads; the model rows come from the error-and-noise model fed by that corner's block
@@ -72,9 +72,9 @@ names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 
 | row (locked unless marked) | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| sndr_peak | >= 76 dB | 79.75 dB (80.32 at tt) | slow_hot | model | met |
-| sndr_peak_80 (stretch) | >= 80 dB | 79.75 dB | slow_hot | model | missed, stretch |
-| ripple_spur (stretch), 50 mV at 1 kHz | <= -100 dBFS | -107.5 dBFS | fast_hot | model | met |
+| sndr_peak | >= 76 dB | 80.36 dB (80.69 at tt) | slow_hot | model | met |
+| sndr_peak_80 (stretch) | >= 80 dB | 80.36 dB | slow_hot | model | met |
+| ripple_spur (stretch), 50 mV at 1 kHz, worst PSRR sample | <= -100 dBFS | -108.5 dBFS | fast_cold | model | met |
 | gain_error_trimmed, 20 samples a corner | +-0.25 % | 0.026 % | tt, sample 18 | model | met |
 | model_agreement (sinc2 means, +-0.5 FS) | <= 0.5 % FS | 0.195 % FS | slow_cold | model, extracted | met |
 | dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.122 % at tt; 0.159 % worst | tt; slow_cold | extracted | met |
@@ -104,7 +104,7 @@ The int1 configuration (DRC, LVS, extraction and one row a drawn cell) ends SIGN
 clean and LVS matched for ota1 (135 x 205 um), caps1 (312 x 464 um) and mirror1 (43 x 19 um).
 The model's noise at -4 dBFS: quantization -85.7 dBc, kT/C -84.7 to -87.1 dBc, OTA1 -84.5 to
 -85.7 dBc (an estimate from .noise). A whole-modulator run of 274 cycles costs 161 to 167 time
-points a cycle and 4.7 to 4.9 Newton iterations a point, 892 to 966 s of CPU in CI, where
+points a cycle and 4.7 to 4.9 Newton iterations a point, 868 to 952 s of CPU in CI, where
 twelve such runs share the machine with the other benches. That misses the architecture's
 budget of 10 min for 322 cycles (`whole-run-cpu` in `signoff/pending`; see `doc/ci-times.md`).
 

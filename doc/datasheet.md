@@ -10,7 +10,7 @@ and bias current from the chip.
 
 ## Features
 
-- Peak SNDR of 76 dB or more over 20 kHz at every corner (error-and-noise model fed by the
+- Peak SNDR of 80 dB or more over 20 kHz at every corner (error-and-noise model fed by the
   corner's block simulations)
 - Full scale 0.2 V differential peak, input common mode 0.25 V
 - 5-bit gain trim, 0.2 % a step, code 16 nominal, about -3.4 % to +3.2 %
@@ -124,7 +124,7 @@ The code then holds over temperature and supply. `model/tester.py` is this proce
 
 VDDA = VDDD = 1.2 V, 27 C, recommended input source, CLK 5.12 MHz, code 16, unless noted. Min
 and max are the extremes over the five corners below, typ is tt. Every figure was measured by
-the benches in one `.ci/run` in a fresh clone (commit ea72301, started 2026-12-20 23:40 UTC).
+the benches in one `.ci/run` in a fresh clone (commit 7585d55, started 2026-12-21 00:57 UTC).
 The source column says what was simulated: *model* is the error-and-noise model fed at that
 corner by block simulations of the transistors; *extracted* means the first integrator's core
 (ota1, caps1, mirror1) on its C-only extraction with the other cells as schematics with
@@ -144,19 +144,19 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 | signal band | | | 20 | | kHz | |
 | output rate after sinc2 by 128 | | | 40 | | kS/s | |
 | full scale (FS) | differential peak | | 0.2 | | V | |
-| peak SNDR | 20 kHz band, 3.2 kHz tone | 79.75 | 80.32 | 80.71 | dB | model |
-| SNDR | -4 dBFS | 78.97 | 79.40 | 80.71 | dB | model |
+| peak SNDR | 20 kHz band, 3.2 kHz tone | 80.36 | 80.69 | 81.55 | dB | model |
+| SNDR | -4 dBFS | 79.39 | 80.69 | 80.92 | dB | model |
 | quantization noise | -4 dBFS | | -85.7 | | dBc | model |
 | kT/C noise | -4 dBFS | -87.1 | -86.0 | -84.7 | dBc | model |
 | OTA1 noise (estimate from .noise) | -4 dBFS | -85.7 | -85.2 | -84.5 | dBc | model |
-| supply ripple spur | 50 mV at 1 kHz on VDDA | | -107.9 | -107.5 | dBFS | model |
+| supply ripple spur | 50 mV at 1 kHz on VDDA, worst PSRR sample | | -109.1 | -108.5 | dBFS | model |
 | DC error | chopped DC of +-0.5 FS, larger of the two | 0.085 | 0.122 | 0.159 | % FS | extracted |
 | gain error, transistors | code 16 | +0.16 | +0.24 | +0.32 | % | extracted |
 | gain error after trim | 20 mismatch samples a corner | -0.026 | | +0.026 | % | model |
 | gain error before trim | 20 mismatch samples a corner | -0.026 | | +0.026 | % | model |
 | reference charge at code 0 against 16 | | -3.49 | -3.45 | -3.41 | % | extracted |
 | reference charge at code 31 against 16 | | +3.15 | +3.18 | +3.23 | % | extracted |
-| model against transistors | sinc2 means of +-0.5 FS | 0.122 | 0.159 | 0.195 | % FS | model, extracted |
+| model against transistors | sinc2 means of +-0.5 FS | 0.122 | 0.147 | 0.195 | % FS | model, extracted |
 | analog supply power | VDDA and IBIAS | | 0.792 | | mW | extracted |
 | OTA1 DC gain | | 61.3 | 70.3 | 72.7 | dB | extracted |
 | OTA1 unity-gain frequency | | 28.6 | 37.1 | 46.6 | MHz | extracted |
@@ -212,7 +212,6 @@ reset. The flow's own `make lvs` fails as installed and was not run.
 
 ## Open items
 
-- The stretch target of 80 dB peak SNDR is missed at slow_hot (79.75 dB) and fast_hot (79.84 dB).
 - OTA1 misses two design targets that no specification row binds: A0 at the ends of the swing
   (59.2 dB at fast_hot against 60 dB) and its unity-gain frequency (28.6 MHz at slow_hot
   against 35 MHz); the first integrator still settles in 62 ns.
