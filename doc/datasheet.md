@@ -76,8 +76,12 @@ CLK high is the sampling phase P1, CLK low the charge-transfer phase P2. The clo
 makes the non-overlapping phases, an early P1 (P1E) for bottom-plate sampling, a delayed P2
 (P2D) for the DAC, the mirror phases with their early versions, the chop toggle and the
 comparator's LATCH. The comparator decides at the falling edge of P1 and holds its decision
-through P2. Sample OUT and CHOP on the rising edge of CLK: CHOP toggles about 10 ns after that
-edge, and OUT changes only at the decision, within about 6 ns of the falling edge.
+through P2. A matching pair of OUT and CHOP is therefore present from about 10 ns after the
+falling edge of CLK (LATCH 1.8 to 3.2 ns after the edge, then the decision) until CHOP toggles
+after the next rising edge, 0.59 ns later at the fast corners and 0.75 to 1.35 ns at tt and the
+slow ones (clkgen bench). Sample both on the rising edge of CLK, and keep the hold time of the
+sampling registers, with their clock's insertion delay and the routing from the pins, inside
+0.5 ns; the decimator's constraints take exactly this window.
 
 ![Clock phases](phases.png)
 
@@ -93,7 +97,8 @@ simulated figure.
 Demodulate the bitstream as d[n] = s[n] v[n] (d = +1 when OUT differs from CHOP), then
 decimate by 128 with sinc2 (two 128-tap moving averages, 255 taps, unity DC gain). A full
 output is the DC input in units of full scale. The `dsm_decimator` block in `logic/` does this
-in logic: it samples OUT and CHOP on the rising edge of CLK, gives a 16-bit signed sum of the
+in logic: it samples OUT and CHOP on the rising edge of CLK (the window above), gives a
+16-bit signed sum of the
 255 taps (16384 is +1 FS) with a one-cycle `valid` strobe every 128 cycles, the first after 255
 cycles from the release of its reset. The filter's group delay is 127 cycles (24.8 us).
 

@@ -356,6 +356,23 @@ measured by the bench named, at the corner named.
   finite-gain curve crosses 70 dB where the leakage loss meets that plateau (28.7 dB of A0);
   a single tone moves the SNDR by up to 1 dB there, so the sweep averages four tones.
 
+## Decimator logic (logic, flow)
+- **What:** the Icarus reset test counted every cycle as unknown. **Cause:** in Icarus 13,
+  `$isunknown({data, valid})` inside an `if` reads true while both signals are 0. **Fix:** the
+  testbench tests each signal on its own; a copy with the data register left out of reset was
+  then caught (257 unknown cycles), and the design shows none.
+- **What:** the clock tree's root drove 16 leaf buffers, over the library's fanout limit of 8.
+  **Cause:** with CTS_BUF_DISTANCE = 100 um the tree on this small block gets no branch
+  buffers. **Fix:** CTS_BUF_DISTANCE = 40 um, a depth of 4 and no fanout violation.
+- **What:** hold slack after routing was 0.04 ns at the fast corner. **Cause:** the flow
+  repairs hold on placement estimates, and the routed parasitics move it. **Fix:**
+  HOLD_SLACK_MARGIN = 0.1 ns.
+- **What:** the first constraints gave OUT and CHOP a fifth of the period as input delay, for
+  both the earliest and the latest arrival, so the hold check assumed 39 ns where CHOP really
+  toggles 0.59 ns after the rising edge (fast corners, clkgen bench) and the setup check assumed
+  39 ns where OUT settles up to 10 ns after the falling edge. **Fix:** the inputs from the
+  modulator get that window (-min 0.5 ns, -max half a period plus 10 ns).
+
 ## Layout of the int1 core (layout/int1.tcl, int1 configuration)
 - **What:** caps1 DRC failed M4.d (Metal4 area 0.144 um2) ten times. **Cause:** the trim
   nets' spines joined a single track each, so each spine was a 0.3 um square. **Fix:** every
