@@ -9,7 +9,7 @@ or the loop, *medium* where it eats a budget or makes a figure untrustworthy, an
 it costs margin only.
 
 Unless a row says otherwise, the latest result comes from the CI run named in the README
-(``make test`` in a fresh clone of 7585d55, 2026-12-21 00:57 UTC) at the five corners, on the extracted
+(``make test`` in a fresh clone of 6b2339e, 2026-12-21 02:10 UTC) at the five corners, on the extracted
 int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
 wire loads.
 
@@ -169,7 +169,7 @@ wire loads.
      - rows ``dc_conversion_corners``, ``ota1_phase_margin``, ``ota2_phase_margin``,
        ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``, and the logic rows: phase-margin
        rows met; dc_conversion_corners met, 0.159 % FS worst (slow_cold); logic_bench 0
-       failures, setup and hold slack 149.1 ns and 0.10 ns, no routing violation, met
+       failures, setup and hold slack 80.5 ns and 0.094 ns with the real OUT and CHOP window, no routing violation, met
    * - RV-8
      - int1 benches started from ngspice's transient fallback, so a figure could depend on
        the start.

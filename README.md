@@ -54,15 +54,16 @@ q[n] = u[n] + 4 y1[n] + 8 y2[n]; v[n] = sign(q[n]). The demodulated bitstream is
 | CLK | 5.12 MHz, 50 % | 0.2 ns edges through 50 ohm, 1 pF |
 | RST_N | low for 64 cycles with CLK running after power-up; the whole-modulator benches start from a defined state and hold it for 16 | 50 ohm, 1 pF |
 | TRIM4..TRIM0 | static gain trim, 16 nominal | static |
-| OUT, CHOP | bitstream v (1 = +1) and chop sign s (0 = +1), change together | - |
+| OUT, CHOP | bitstream v (1 = +1) and chop sign s (0 = +1), a matching pair at each rising edge of CLK | - |
 
 Each input pin is a sampled load of about 24 kohm to its CM (Cs1 recharged every cycle), so
-the source resistance enters the gain: keep it at or below 100 ohm, or buffer the input.
+the source resistance enters the gain. Code 16 is centred for the recommended 100 ohm a pin;
+the datasheet's section on the analog input gives the rest.
 
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
-an empty HOME, started 2026-12-21 00:57 UTC on commit 7585d55 (its table is
+an empty HOME, started 2026-12-21 02:10 UTC on commit 6b2339e (its table is
 `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its C-only
 extraction with its parallel fingers merged, every other cell on its schematic with estimated
 wire loads; the model rows come from the error-and-noise model fed by that corner's block
@@ -85,7 +86,7 @@ names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 | ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | extracted, schematic | met |
 | ota1_cm_phase_margin, ota2_cm_phase_margin | >= 45 deg | 70.5 deg, 48.0 deg | fast_hot | extracted, schematic | met |
 | logic_bench (Icarus against the model, reset test) | 0 failures | 0 | | logic | met |
-| logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 149.1 ns, 0.10 ns | | routed logic | met |
+| logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 80.5 ns, 0.094 ns | | routed logic | met |
 | logic_route_violations | 0 | 0 | | routed logic | met |
 | switch_budget (project) | <= 1 | 0.72 | slow_hot | schematic | met |
 | ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 2.66 mV | fast_hot | extracted, schematic | met |

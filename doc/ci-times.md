@@ -18,7 +18,7 @@ seconds of the CI run below come to about 17,000, so it would take well over two
 | the same at the five corners, ten runs side by side (outside CI) | 274 | 152 to 158 | 17 to 19 % | 4.8 to 5.0 | 631 to 685 s |
 | chgtol 1e-13, tt (outside CI, rejected: y2 moved 2.5 mV) | 40 | 110 | 9 % | 5.0 | 27 % fewer iterations |
 | chgtol 3e-14, tt (outside CI) | 40 | 133 | 14 % | 5.2 | 9 % fewer iterations |
-| in CI of 7585d55, twelve runs beside every other bench | 274 | 161 to 167 | 16 % | 4.7 to 4.9 | 868 to 952 s |
+| in CI of 7585d55 and of 6b2339e (the same figures), twelve runs beside every other bench | 274 | 161 to 167 | 16 % | 4.7 to 4.9 | 868 to 952 s |
 
 The budget is 10 min of CPU for a 322-cycle run at every corner, 1.86 s a cycle. The runs
 take 2.4 to 2.6 s a cycle, so the budget is missed by about a third (`whole-run-cpu` in
@@ -48,11 +48,11 @@ the benches side by side, so a bench's wall time includes its share of the load.
 | phase of `.ci/run` | wall time |
 |---|---|
 | pip, pytest, netlist check, layout and extraction, int1 configuration | about 1 min |
-| dsm sign-off, every row (`spec`) | 2603 s |
-| dsm planted faults (`faults`: five, run side by side, each at two runs at a time) | 622 s |
-| whole `.ci/run` | 3286 s (55 min) |
+| dsm sign-off, every row (`spec`) | 2603 s (2354 s in the CI of 6b2339e) |
+| dsm planted faults (`faults`: five, run side by side, each at two runs at a time) | 622 s (698 s) |
+| whole `.ci/run` | 3286 s, 55 min (3116 s, 52 min) |
 
-The whole CI takes 55 minutes, nearly twice the architecture's 30 minute aim (`ci-time` in
+The whole CI takes 52 to 55 minutes, nearly twice the architecture's 30 minute aim (`ci-time` in
 `signoff/pending`). The aim is out of reach while a whole-modulator run costs what it does:
 the twelve runs alone need about 11,000 s of CPU under load, and the model, the agree bench's
 model halves, the trim samples, the flow and the block benches add about 6,000 s, so even a

@@ -129,7 +129,7 @@ The code then holds over temperature and supply. `model/tester.py` is this proce
 
 VDDA = VDDD = 1.2 V, 27 C, recommended input source, CLK 5.12 MHz, code 16, unless noted. Min
 and max are the extremes over the five corners below, typ is tt. Every figure was measured by
-the benches in one `.ci/run` in a fresh clone (commit 7585d55, started 2026-12-21 00:57 UTC).
+the benches in one `.ci/run` in a fresh clone (commit 6b2339e, started 2026-12-21 02:10 UTC).
 The source column says what was simulated: *model* is the error-and-noise model fed at that
 corner by block simulations of the transistors; *extracted* means the first integrator's core
 (ota1, caps1, mirror1) on its C-only extraction with the other cells as schematics with
@@ -210,7 +210,7 @@ DRC and LVS: ota1 (135 x 205 um, 0.028 mm2) with its CMFB and dummies, caps1 (31
 ## Decimator logic
 
 `logic/dsm_decimator.sv` goes through OpenROAD-flow-scripts on ihp-sg13g2 at 5.12 MHz (about
-900 cells). With a 5 % derate the routed design keeps 149.1 ns of setup slack and 0.10 ns of
+900 cells). With a 5 % derate the routed design keeps 80.5 ns of setup slack and 0.094 ns of
 hold slack at the worst of the slow and fast corners, with no routing violation, and its
 Icarus testbench agrees with the Python reference bit for bit and shows no unknown output after
 reset. The flow's own `make lvs` fails as installed and was not run.
