@@ -11,8 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.blocks import (BENCHES, BlockRunError, capacitors, loop_params,  # noqa: E402
-                          read_noise, run_blocks, worst_sample)
+from model.blocks import BENCHES, BlockRunError, corner_params, worst_sample  # noqa: E402
 from model.dsp import F_BAND_HZ, FS_HZ, OSR, demodulate, sndr_db  # noqa: E402
 from model.loop import LoopParams, simulate, tone_dbfs  # noqa: E402
 
@@ -50,10 +49,8 @@ def main():
 
     # block runs of this corner
     try:
-        figures, cpu = run_blocks(run_dir, header, netlist,
-                                  log=lambda text: print(text, flush=True))
-        caps = capacitors(netlist, header)
-        noise = read_noise(run_dir / "ota1_noise" / "noise.txt")
+        params, figures, caps, cpu = corner_params(run_dir, header, netlist, temp_c,
+                                                   log=lambda text: print(text, flush=True))
     except BlockRunError as error:
         raise SystemExit(f"block run failed: {error}")
     for bench, values in figures.items():
@@ -68,7 +65,6 @@ def main():
         print(f"{name}_pf = {value * 1e12:.5g}")
 
     # parameters
-    params = loop_params(figures, caps, noise, temp_c)
     for name, value in params.items():
         if value is not None and math.isfinite(value):
             print(f"param_{name} = {value:.6g}")

@@ -127,18 +127,16 @@ def start_model(folder):
 
 def model_half(folder):
     """Block runs and the model's two chopped-DC means, written to folder/means.txt."""
-    from model.blocks import BlockRunError, capacitors, loop_params, read_noise, run_blocks
+    from model.blocks import BlockRunError, corner_params
     from model.loop import chopped_dc
     folder = Path(folder)
     try:
-        figures, cpu = run_blocks(folder / "blocks", os.environ["SIGNOFF_HEADER"],
-                                  os.environ["SIGNOFF_NETLIST"],
-                                  log=lambda text: print(text, flush=True))
-        caps = capacitors(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
-        noise = read_noise(folder / "blocks" / "ota1_noise" / "noise.txt")
+        params, _, _, cpu = corner_params(folder / "blocks", os.environ["SIGNOFF_HEADER"],
+                                          os.environ["SIGNOFF_NETLIST"],
+                                          float(os.environ["SIGNOFF_TEMP"]),
+                                          log=lambda text: print(text, flush=True))
     except BlockRunError as error:
         raise SystemExit(f"block run failed: {error}")
-    params = loop_params(figures, caps, noise, float(os.environ["SIGNOFF_TEMP"]))
     means = chopped_dc(params, seed=1, levels=tuple(INPUTS.values()), cycles=WINDOW + 1)
     (folder / "means.txt").write_text(" ".join(f"{m:.6f}" for m in means) + "\n")
     print(f"model means {means}, block CPU {sum(cpu.values()):.1f} s", flush=True)

@@ -81,6 +81,16 @@ def read_figures(log, names):
     return found
 
 
+def corner_params(run_dir, header, netlist, temp_c, log=print):
+    """This corner's block runs, then the loop parameters.
+
+    Returns (LoopParams, figures of every run, capacitors, CPU seconds of every run)."""
+    figures, cpu = run_blocks(run_dir, header, netlist, log=log)
+    caps = capacitors(netlist, header)
+    noise = read_noise(Path(run_dir) / "ota1_noise" / "noise.txt")
+    return loop_params(figures, caps, noise, temp_c), figures, caps, cpu
+
+
 def mismatch_header(header, seed, path):
     """A copy of this corner's header with the kit's mismatch sections and the given seed."""
     text = Path(header).read_text()
