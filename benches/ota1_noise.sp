@@ -1,13 +1,8 @@
-* ota1_noise: OTA1 input-referred differential noise density from .noise
-*
-* The open-loop instance of ota1_ac (outputs held at the operating point, 7 pF from each output
-* to ground, its own bias cell with IBIAS 10 uA pushed in), with the same bench-only DC paths:
-* a DC-only differential loop through 1 G ohm / 1 F (pole 0.16 nHz) and the SC CMFB node VC
-* tied to the output CM through 1 MH. P2 high, P1 low: refresh capacitors across output and VC.
-* ngspice has no periodic noise analysis, so this is the OTA's stationary noise in its
-* charge-transfer phase; the switched noise of the integrator is an estimate built from it.
-* The spectra are written to noise.txt for the model (frequency, input-referred and output
-* V/sqrt(Hz)); their ratio is the open-loop gain.
+OTA1 input-referred noise
+* ngspice has no periodic noise analysis: this is the OTA's stationary noise in its
+* charge-transfer phase (P2 high), and the model's sampled noise is an estimate built from it.
+* Bench-only DC paths as in ota1_ac: 1 Gohm and 1 F around the pair, VC tied to the output CM
+* through 1 MH.
 
 .param vcmi=0.2 vcmo=0.26 kfb=1
 Vcmo vcmo 0 {vcmo}
