@@ -373,6 +373,13 @@ measured by the bench named, at the corner named.
   39 ns where OUT settles up to 10 ns after the falling edge. **Fix:** the inputs from the
   modulator get that window (-min 0.5 ns, -max half a period plus 10 ns).
 
+## Datasheet plots (doc/plots.py)
+- **What:** a first timing diagram showed MIRB and MIRAE swapped. **Cause:** ngspice's wrdata
+  writes no vector names, and the plot's list of phases followed another order than the wrdata
+  line. **Fix:** the wrdata line lists the phases in the plot's order, and the list says so.
+- **What:** `signoff sim ... trim --samples 1` is refused (0, or 2 and more). **Fix:** the
+  plot script runs two samples and plots the first (seed 1).
+
 ## Layout of the int1 core (layout/int1.tcl, int1 configuration)
 - **What:** caps1 DRC failed M4.d (Metal4 area 0.144 um2) ten times. **Cause:** the trim
   nets' spines joined a single track each, so each spine was a 0.3 um square. **Fix:** every
