@@ -88,7 +88,7 @@ def wrdata(path, count):
 
 def save(fig, name, caption):
     """Write one PNG with its caption line and check its size."""
-    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3")
+    fig.text(0.01, 0.01, f"made by doc/plots.py: {caption}", fontsize=7, color="0.3")
     path = DOC / name
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
