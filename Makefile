@@ -20,9 +20,10 @@ netlist = mkdir -p $(HOME)/.xschem $(2) && (cd cells && xschem -n -s -q -x --rcf
 cells/%.spice: cells/%.sch
 	$(call netlist,$*,cells)
 
-# The modulator at tt on chopped DC inputs of +-0.5 FS; prints the decimated (sinc2) results.
+# The modulator at tt on chopped DC inputs of +-0.5 FS beside the model; prints the decimated
+# (sinc2) results, the analog power and the run cost.
 demo: extracted
-	signoff sim signoff/dsm.toml dsm_tt --corner tt
+	signoff sim signoff/dsm.toml agree --corner tt
 
 # pytest, the generated netlists against their schematics, then the whole sign-off (only a
 # last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that fails is pending).

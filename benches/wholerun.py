@@ -31,18 +31,18 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 
 def deck(xfs, shift=0.0):
     """Signed-off header and netlist, then the bench body for input xfs (in FS)."""
-    text = (ROOT / "benches" / "dsm_tt.sp").read_text().replace("$ROOT", str(ROOT))
+    text = (ROOT / "benches" / "wholerun.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
     for old, new in ((".param tclk=195.3125n xfs=0.5 nrst=16",
                       f".param tclk=195.3125n xfs={xfs} nrst={RESET_CYCLES}"),
                      (".csparam tclk=195.3125n nrst=16",
                       f".csparam tclk=195.3125n nrst={RESET_CYCLES}")):
         if old not in body:
-            raise SystemExit(f"dsm_tt.sp: the line '{old}' was not found")
+            raise SystemExit(f"wholerun.sp: the line '{old}' was not found")
         body = body.replace(old, new)
     clk_old = "Vclk clk_s 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})"
     if clk_old not in body:
-        raise SystemExit(f"dsm_tt.sp: the line '{clk_old}' was not found")
+        raise SystemExit(f"wholerun.sp: the line '{clk_old}' was not found")
     body = body.replace(clk_old, clock_pwl(RESET_CYCLES + 259, shift))
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}", body])
@@ -142,7 +142,7 @@ def model_half(folder):
     print(f"model means {means}, block CPU {sum(cpu.values()):.1f} s", flush=True)
 
 
-def run_both(with_model=False):
+def run_both():
     """Both inputs side by side, one ngspice thread and one folder each.
 
     A run that ngspice ends with 'timestep too small' is started again from the beginning with
@@ -156,9 +156,8 @@ def run_both(with_model=False):
         proc, log, begun = start(run_dir / tag, xfs, 0)
         jobs[proc.pid] = (tag, proc, log, begun)
 
-    if with_model:
-        proc, log, begun = start_model(run_dir / "model")
-        jobs[proc.pid] = ("model", proc, log, begun)
+    proc, log, begun = start_model(run_dir / "model")
+    jobs[proc.pid] = ("model", proc, log, begun)
 
     while jobs:
         pid, status, usage = os.wait4(-1, 0)
@@ -239,26 +238,24 @@ def mean_diff_pct_fs(model_means, transistor_means):
 
 
 def main():
-    mode = sys.argv[1] if len(sys.argv) > 1 else "dsm_tt"
+    mode = sys.argv[1] if len(sys.argv) > 1 else "agree"
     if mode == "model-half":
         model_half(sys.argv[2])
         return
-    if mode not in ("dsm_tt", "agree"):
-        raise SystemExit(f"unknown mode {mode}: dsm_tt or agree")
-    runs = run_both(with_model=mode == "agree")
+    if mode != "agree":
+        raise SystemExit(f"unknown mode {mode}: agree or model-half")
+    runs = run_both()
     measured = [runs[tag]["dc_fs"] for tag in INPUTS]
     for tag in INPUTS:
         print(f"dc_{tag}_fs = {runs[tag]['dc_fs']:.5f}")
     print(f"dc_error_pct_fs = {worst_dc_error_pct_fs(measured, list(INPUTS.values())):.4f}")
-    if mode == "agree":
-        means = read_means(Path(os.environ["SIGNOFF_DIR"]) / "model" / "means.txt")
-        for tag, mean in zip(INPUTS, means):
-            print(f"model_dc_{tag}_fs = {mean:.5f}")
-        print(f"mean_diff_pct_fs = {mean_diff_pct_fs(means, measured):.4f}")
-    if mode == "dsm_tt":
-        power = np.mean([runs[tag]["analog_power_mw"] for tag in INPUTS])
-        print(f"analog_power_mw = {power:.4f}")
-        print(f"ibias_ua = {runs['pos']['ibias_ua']:.4g}")
+    means = read_means(Path(os.environ["SIGNOFF_DIR"]) / "model" / "means.txt")
+    for tag, mean in zip(INPUTS, means):
+        print(f"model_dc_{tag}_fs = {mean:.5f}")
+    print(f"mean_diff_pct_fs = {mean_diff_pct_fs(means, measured):.4f}")
+    power = np.mean([runs[tag]["analog_power_mw"] for tag in INPUTS])
+    print(f"analog_power_mw = {power:.4f}")
+    print(f"ibias_ua = {runs['pos']['ibias_ua']:.4g}")
     for tag in INPUTS:
         for name in ("y1_cm_start_v", "y2_cm_start_v", "y1_peak_fs", "y2_peak_fs", "cpu_s",
                      "cpu_all_s", "attempts", "points_per_cycle", "rejected_pct",

@@ -85,7 +85,7 @@ def test_hand_made_chopped_dc_is_exact(name):
 
 @pytest.mark.parametrize("x_dc", [0.5, -0.5])
 def test_loop_chopped_dc_after_reset(x_dc):
-    # As the dsm_tt bench: 256 cycles from reset, the single full 255-tap sinc2 output.
+    # As the agree bench: 256 cycles from reset, the single full 255-tap sinc2 output.
     run = simulate(np.full(256, x_dc))
     measured = dc_from_bits(run.out, run.chop)
     print(f"ideal loop, {x_dc:+.2f} FS: sinc2 output {measured:+.6f} FS")
