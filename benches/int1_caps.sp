@@ -1,5 +1,5 @@
 * int1_caps: Ci_a against Ci_b and Cs against Ci, from the drawn caps1
-* Four copies of the cell in .ac at 1 MHz. Each drives one plate with 1 V through 10 ohm and
+* Copies X1 to X4 of the cell in .ac at 1 MHz. Each drives one plate with 1 V through 10 ohm and
 * senses the other plate's current into a 0 V source; every other port is at AC ground. C is
 * the sensed current over the driven plate's own voltage, so the source resistance drops out.
 * ci_ab_mismatch_pct is |Ci_a - Ci_b| over their mean: the two orientations of the mirrored
@@ -23,6 +23,31 @@ R4 drive d4 10
 Vs4 s4 0 0
 X4 0 s4 0 d4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caps1
 
+* Couplings of the Ci plates to the other nets, one plate driven at a time
+Vcat cat 0 dc 0 ac 0
+Vcab cab 0 dc 0 ac 0
+Vcbt cbt 0 dc 0 ac 0
+Vcbb cbb 0 dc 0 ac 0
+Vstopp topp 0 0
+Vstopn topn 0 0
+Vssbp sbp 0 0
+Vssbn sbn 0 0
+Vsrap rap 0 0
+Vsrbp rbp 0 0
+Vsran ran 0 0
+Vsrbn rbn 0 0
+Vstp0 tp0 0 0
+Vstp1 tp1 0 0
+Vstp2 tp2 0 0
+Vstp3 tp3 0 0
+Vstp4 tp4 0 0
+Vstn0 tn0 0 0
+Vstn1 tn1 0 0
+Vstn2 tn2 0 0
+Vstn3 tn3 0 0
+Vstn4 tn4 0 0
+X5 topp topn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 cat cab cbt cbb 0 caps1
+
 .control
 ac lin 1 1Meg 1Meg
 let w = 2*pi*1e6
@@ -36,5 +61,49 @@ let cs_ci_ratio = (csp + csn)/(cia + cib)
 echo "ci_pf = $&ci_pf"
 echo "ci_ab_mismatch_pct = $&ci_ab_mismatch_pct"
 echo "cs_ci_ratio = $&cs_ci_ratio"
+set caps = $curplot
+
+* Ci plate couplings
+alter vcat acmag=1
+ac lin 1 1Meg 1Meg
+set top_a = $curplot
+alter vcat acmag=0
+alter vcbt acmag=1
+ac lin 1 1Meg 1Meg
+set top_b = $curplot
+alter vcbt acmag=0
+alter vcab acmag=1
+ac lin 1 1Meg 1Meg
+set bottom_a = $curplot
+alter vcab acmag=0
+alter vcbb acmag=1
+ac lin 1 1Meg 1Meg
+set bottom_b = $curplot
+setplot $caps
+
+* Ci_a against Ci_b, net by net
+* A coupling that one Ci's plate has and its twin's lacks takes that net's charge to opposite
+* sides of the integrator in the two mirror orientations. The worst such difference over the
+* nets and plates is printed, in fF and over Ci.
+set nets = ( topp topn sbp sbn rap rbp ran rbn tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 )
+let worst = 0
+foreach net $nets
+  let top = abs(imag({$top_a}.i(vs$net)) - imag({$top_b}.i(vs$net)))/w
+  let bottom = abs(imag({$bottom_a}.i(vs$net)) - imag({$bottom_b}.i(vs$net)))/w
+  if top > worst
+    let worst = top
+  end
+  if bottom > worst
+    let worst = bottom
+  end
+end
+let cross = abs(imag({$top_a}.i(vcbb)) - imag({$top_b}.i(vcab)))/w
+if cross > worst
+  let worst = cross
+end
+let ci_couple_diff_ff = 1e15*worst
+let ci_couple_diff_pct = 100*worst/(0.5*(cia + cib))
+echo "ci_couple_diff_ff = $&ci_couple_diff_ff"
+echo "ci_couple_diff_pct = $&ci_couple_diff_pct"
 .endc
 .end
