@@ -1,4 +1,4 @@
-clkgen testbench
+Phase generator
 .param tper=195.3125n tc0=20n trel={20n+1.71*195.3125n}
 .csparam tper=195.3125n tc0=20n trel={20n+1.71*195.3125n} ncyc=10
 

@@ -1,4 +1,4 @@
-comp bench: offset, hysteresis, decision delay and power of the comparator
+Comparator offset, hysteresis and delay
 
 .param tper = 195.3125n
 .param tc1 = {tper/2}

@@ -1,9 +1,5 @@
-* int1_mirror: on-resistance of mirror1's switches at their worst node voltages
-* Two copies of the cell, one in each orientation (A: MIRA and MIRAE high; B: MIRB and MIRBE
-* high), gates driven from VDDD through 50 ohm. Each closed switch carries 1 mV at the voltage
-* of its node: the virtual-ground side at VG 0.20 V, the output side at 0.38 V (swing end plus
-* 20 mV). ron_top_ohm and ron_bottom_ohm are the worst of each side; the budget of every
-* mirror switch is 50 ohm (design review DR-1).
+mirror1 drawn: switch on-resistance
+
 Vdd vddd 0 {vddd}
 Vvg vg 0 0.20
 Vout out 0 0.38

@@ -1,9 +1,5 @@
-* int1_ota: OTA1 open-loop DC gain and output CM, the drawn cell alone
-* IB sinks 10 uA with 10 Mohm across, in place of the bias cell's cascoded sink, which is not
-* drawn yet. The outputs carry 7 pF each, about the integrator's load. The bench-only DC paths
-* are those of ota1_ac (design review DR-5): a DC-only differential loop through 1 Gohm and 1 F
-* holds the outputs at the operating point in .op and is frozen in .ac, and the SC CMFB node VC
-* is tied to the output CM through 1 MH, the value its refresh capacitors settle to.
+OTA1 drawn: DC gain and output CM
+
 .param vcmi=0.2 vcmo=0.26
 Vdda vdda 0 {vdd}
 Vcmo vcmo_s 0 {vcmo}
@@ -15,6 +11,7 @@ Rp2 p2_s p2 50
 Vac acin 0 dc 0 ac 1
 
 * bias current out of the reference diode
+* The bias cell's cascoded sink is not drawn, so 10 uA with 10 Mohm across stands in for it.
 Iib ib 0 10u
 Rib ib 0 10Meg
 

@@ -1,9 +1,7 @@
 OTA1 input-referred noise
-* ngspice has no periodic noise analysis: this is the OTA's stationary noise in its
-* charge-transfer phase (P2 high), and the model's sampled noise is an estimate built from it.
-* Bench-only DC paths as in ota1_ac: 1 Gohm and 1 F around the pair, VC tied to the output CM
-* through 1 MH.
 
+* ngspice has no periodic noise analysis, so the model's sampled noise is an estimate
+* built from this stationary noise in the charge-transfer phase.
 .param vcmi=0.2 vcmo=0.26 kfb=1
 Vcmo vcmo 0 {vcmo}
 Vp1 p1 0 0

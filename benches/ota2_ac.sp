@@ -1,35 +1,10 @@
-* ota2_ac: OTA2 open-loop gain, unity-gain frequency, loop phase margin at its beta, gain at the swing ends, output CM, slew, power
-*
-* Four ota2 instances, each with its own VDDA source and its own bias cell (IBIAS 10 uA pushed in,
-* IB2 = 2.5 uA feeds ota2; IB1 goes to a dummy supply):
-*   XA  open loop, outputs held at the operating point (differential 0):      dc_gain_db, gbw_mhz, cm_out_v, cm_err_mv, vctrl_v, power_mw
-*   XL  open loop, outputs held at 0.16 / 0.36 V (differential -0.2 V):        a0_lo_db
-*   XH  open loop, outputs held at 0.36 / 0.16 V (differential +0.2 V):        a0_hi_db
-*   XF  int2 in its charge-transfer phase, from its real cells:                pm_deg, cm_pm_deg
-*   XS  capacitor-only integrator loop with a step on the Cs2 plates:          slew_vus
-* XF's loads are int2's own cells in P2 (front2, caps2, mirror2 in orientation A) and the next
-* stage on y2 (the adder), so the feedback factor (about 0.7), the switch resistances and the
-* plate and wire parasitics of the cells are those of the real phase. XS: Ci2 2 pF from each
-* output back to the opposite virtual ground, Cs2 0.5 pF + 0.1 pF to ground, 1 pF on each
-* output. The open-loop instances carry 1.5 pF from each output to ground.
-*
-* Bench-only DC paths (design review DR-5), none acts at the measured frequencies:
-* - DC-only differential loop: the differential output minus its target is fed back to the
-*   differential input through a 1 G ohm / 1 F low-pass (pole 0.16 nHz). In .op the loop holds
-*   the outputs at the target; in .ac and .tran the feedback is frozen (open loop).
-* - DC servo on the SC CMFB node VC (no DC path through its capacitors): VC is tied through a
-*   1 MH inductor to the output CM, the value the refresh capacitors (discharged to VCMO in P1,
-*   put across output and VC in P2) converge to. The inductor is a short in .op and 6 G ohm or
-*   more from 1 kHz up, far above the 0.1 pF sense capacitors.
-* - The virtual grounds of XF get their DC (VCMI plus the DC loop) through 1 MH inductors too.
-* P2 is held high and P1 low: the refresh capacitors sit across output and VC as in the
-* charge-transfer phase.
-* Loop gain of XF: the loop is broken at the OTA input gates by a differential voltage source
-* in series with each gate (gate = virtual ground +- vx/2, ideal drivers). T = -vg_diff / vin_diff.
+OTA2 open-loop and loop gain
 
 .param vcmi=0.2 vcmo=0.26 vt=0.2 kfb=1
 Vcmo vcmo 0 {vcmo}
+* charge-transfer phase held
 Vp1 p1 0 0
+* charge-transfer phase held
 Vp2 p2 0 {vddd}
 Vac acin 0 dc 0 ac 1
 Vib1 ib1 0 {vdd}
@@ -42,6 +17,10 @@ VddA vdda_a 0 {vdd}
 VddL vdda_l 0 {vdd}
 VddH vdda_h 0 {vdd}
 VddF vdda_f 0 {vdd}
+* The DC-only loop (1 G ohm into 1 F) holds the outputs in .op and is frozen in .ac. VC has
+* no DC path through the CMFB capacitors, so 1 MH ties it to the output CM it settles to.
+* The DC-only loop (1 G ohm into 1 F) holds the outputs in .op and is frozen in .ac. VC has
+* no DC path through the CMFB capacitors, so 1 MH ties it to the output CM it settles to.
 * open-loop instance A
 Iibiasa vdda_a ibiasa 10u
 XBa ibiasa ib1 iba vdda_a 0 bias

@@ -1,36 +1,17 @@
-* ota_offset: OTA1 and OTA2 input-referred offset and output CM error under mismatch, one .op
-*
-* One bias cell (IBIAS 10 uA pushed in by an ideal source) feeds ota1 from IB1 (10 uA) and ota2
-* from IB2 (2.5 uA), as in the modulator. Each OTA: input CM 0.20 V (VCMI), output CM 0.26 V
-* (VCMO, held by its own SC CMFB through the servo below). With mismatch (the sign-off supplies
-* the _mismatch model sections and a seed per sample) the pair, its loads and the CMFB halves
-* each draw their own offset.
-*
-* Offset = differential input (INP - INN) at which the differential output is zero, signed.
-* A DC-only differential loop of gain kfb feeds -kfb (OUTP - OUTN) back to the differential input
-* through a 1 G ohm / 1 F low-pass: in .op the capacitor is open and the loop closes. With
-* kfb = 100 and A0 >= 60 dB the differential output left is |Vos|/100, and the input error that
-* it leaves, |Vos|/(100 A0), is below 0.01 % of the offset.
-* (Cross-check run once on the worst OTA2 sample, seed 3 at tt: kfb = 1 gave the same offsets
-* within 0.03 %.)
-*
-* Bench-only DC paths (design review DR-5):
-* - DC servo on each OTA's SC CMFB node VC (no DC path through its capacitors): VC is tied
-*   through a 1 MH inductor (a short in .op) to the output CM, the value the refresh capacitors
-*   (discharged to VCMO in P1, put across output and VC in P2) converge to. The CMFB pair then
-*   sets the output CM where VC meets VCMO.
-* - P2 held high and P1 low: the refresh capacitors sit across output and VC as in the
-*   charge-transfer phase.
-* Deterministic: no noise sources, so a seed gives one answer.
+OTA1 and OTA2 offset under mismatch
 
 .param vcmi=0.2 vcmo=0.26 kfb=100
 Vdd vdda 0 {vdd}
 Vcmo vcmo 0 {vcmo}
+* charge-transfer phase held
 Vp1 p1 0 0
 Vp2 p2 0 {vddd}
 Iibias vdda ibias 10u
 XB ibias ib1 ib2 vdda 0 bias
 
+* A DC-only loop of gain kfb = 100 through 1 G ohm into 1 F closes in .op, so the input
+* that zeroes the output is the offset within 0.01 %. VC has no DC path through the CMFB
+* capacitors, so 1 MH ties it to the output CM.
 * OTA1 (IB1 = 10 uA)
 X1 inp1 inn1 outp1 outn1 vcmo p1 p2 ib1 vdda 0 ota1
 Bfb1 fbx1 0 V = -{kfb}*(v(outp1)-v(outn1))

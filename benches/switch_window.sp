@@ -1,15 +1,7 @@
-* switch_window: switch windows and the on-resistance of dsm's real switches against their budgets
-* (DR-1, DR-11; architecture section 4, switch R C)
-* Part 1, unit switches (W 1 um, L 0.13 um, gate at VDDD or 0, 1 mV across): R_on*W over the
-* node voltage. Window edge: where R_on reaches 3x its value at its own rail (wn_hi_v, wp_lo_v).
-* Part 2, the real front1 and mirror1 cells in .op with their phases held, each switch measured
-* at its worst node voltage (1 mV across, the rest of the cell idle):
-*   mirror top (VG 0.20 V) and bottom (outputs, 0.38 V = swing end + 20 mV): each <= 50 ohm
-*   P2 path: (R_top + R_short/2) Cs1 <= 1 ns (top at 0.20 V, bottom short at 0.35 V)
-*   DAC: (R_ref + R_top) C_half <= 1 ns (VREFP 0.95 V on PMOS, VREFN 0.15 V on NMOS)
-*   P1 sampling: (R_sample + R_P1E) (Cs1 + Cu) <= 7 ns (input at 0.35 V, top at 0.20 V)
-* sw_budget_ratio = the worst of these as a share of its budget (project row: <= 1).
+Switch windows and on-resistance
+
 .param cs1=8p chalf=0.968p
+* unit switches, 1 mV across
 Vd vddd 0 {vddd}
 Vn  nn 0 0
 Vn2 nn2 nn 1m

@@ -1,8 +1,4 @@
-* trim_a0: caps1 capacitances and OTA1 open-loop A0 of one mismatch sample
-* benches/trim.py runs this deck once at 27 C and once at the corner's temperature, with the
-* sample's header and netlist in front, and adds a read of every cap_cmim of caps1 at the line
-* "* mim reads". OTA1 is ota1_ac's open-loop instance A: outputs held at the operating point by a
-* 1 G ohm / 1 F DC-only loop, the SC CMFB node on a 1 MH servo to the output CM, P2 high.
+caps1 capacitances and OTA1 A0 of one sample
 
 .param vcmi=0.2 vcmo=0.26
 Vcmo vcmo 0 {vcmo}

@@ -126,15 +126,16 @@ def start_model(folder):
 
 
 def model_half(folder):
-    """Block runs and the model's two chopped-DC means, written to folder/means.txt."""
-    from model.blocks import BlockRunError, corner_params
+    """The block runs that the DC means need, then the model's two chopped-DC means, written
+    to folder/means.txt."""
+    from model.blocks import BlockRunError, dc_params
     from model.loop import chopped_dc
     folder = Path(folder)
     try:
-        params, _, _, cpu = corner_params(folder / "blocks", os.environ["SIGNOFF_HEADER"],
-                                          os.environ["SIGNOFF_NETLIST"],
-                                          float(os.environ["SIGNOFF_TEMP"]),
-                                          log=lambda text: print(text, flush=True))
+        params, _, _, cpu = dc_params(folder / "blocks", os.environ["SIGNOFF_HEADER"],
+                                      os.environ["SIGNOFF_NETLIST"],
+                                      float(os.environ["SIGNOFF_TEMP"]),
+                                      log=lambda text: print(text, flush=True))
     except BlockRunError as error:
         raise SystemExit(f"block run failed: {error}")
     means = chopped_dc(params, seed=1, levels=tuple(INPUTS.values()), cycles=WINDOW + 1)

@@ -1,8 +1,5 @@
 dsm whole-modulator run on a chopped DC input
-* Sources as the pin table: INP/INN 100 ohm and 2 pF a pin, references through 10 ohm, IBIAS
-* 10 uA with 1 Mohm in parallel, CLK 0.2 ns edges through 50 ohm. RST_N is released a quarter
-* cycle before the CLK rise that ends reset cycle nrst; clkgen takes the release at the next
-* P1 fall. The run then covers 258 cycles; OUT and CHOP are sampled mid-P2, once a cycle.
+
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/dsm.spice
@@ -44,6 +41,8 @@ Cibias ibias 0 1p
 Vclk clk_s 0 PULSE(0 {vddd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Rclk clk_s clk 50
 Cclk clk 0 1p
+* RST_N rises a quarter cycle before the CLK rise that ends reset cycle nrst, and clkgen
+* takes the release at the next P1 fall.
 Vrst rst_s 0 PWL(0 0 {nrst*tclk - 0.25*tclk} 0 {nrst*tclk - 0.25*tclk + 0.2n} {vddd})
 Rrst rst_s rst_n 50
 Crst rst_n 0 1p

@@ -33,6 +33,13 @@ SAMPLES = 30
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                  "cornerHBT.lib")
 
+# Block runs that move the agree bench's two chopped-DC means. The comparator's terms, the
+# clip levels and the supply term left both 255-tap means unchanged at tt, so their runs are
+# left to the model bench; the OTA offsets are the nominal ones, as in the transistor runs.
+DC_BENCHES = {name: BENCHES[name] for name in
+              ("int1_pole_pos", "int1_pole_neg", "ota1_ac", "ota2_ac", "ota1_noise")}
+DC_BENCHES["ota_offset"] = SAMPLED["ota_offset"]
+
 # The two int1 pole runs are int1_flip's two transients, run side by side.
 DECKS = {"int1_pole_pos": ("int1_pole", "xs=1"), "int1_pole_neg": ("int1_pole", "xs=-1")}
 PARALLEL = 3
@@ -89,6 +96,18 @@ def corner_params(run_dir, header, netlist, temp_c, log=print):
     caps = capacitors(netlist, header)
     noise = read_noise(Path(run_dir) / "ota1_noise" / "noise.txt")
     return loop_params(figures, caps, noise, temp_c), figures, caps, cpu
+
+
+def dc_params(run_dir, header, netlist, temp_c, log=print):
+    """The loop parameters that the chopped-DC means need, from DC_BENCHES alone, one run at
+    a time: they run beside the two whole-modulator runs and end well before them.
+
+    Returns the same tuple as corner_params."""
+    figures, cpu = run_blocks(run_dir, header, netlist, benches=DC_BENCHES, parallel=1,
+                              sampled={}, samples=0, log=log)
+    caps = capacitors(netlist, header)
+    noise = read_noise(Path(run_dir) / "ota1_noise" / "noise.txt")
+    return loop_params(figures, caps, noise, temp_c, dc_only=True), figures, caps, cpu
 
 
 def mismatch_header(header, seed, path):
@@ -301,9 +320,12 @@ def poles(figures):
     return pole_a, pole_b
 
 
-def loop_params(figures, caps, noise, temp_c):
+def loop_params(figures, caps, noise, temp_c, dc_only=False):
     """LoopParams from the block runs (figures as run_blocks returns them), the capacitors
-    (capacitors()), the OTA1 noise (read_noise()) and the temperature in C."""
+    (capacitors()), the OTA1 noise (read_noise()) and the temperature in C.
+
+    dc_only takes the runs of DC_BENCHES: the nominal OTA offsets, and no comparator, clip or
+    supply term."""
     ota1, ota2 = figures["ota1_ac"], figures["ota2_ac"]
     ci1 = 0.5 * (caps["ci1a"] + caps["ci1b"])
     ci2 = 0.5 * (caps["ci2a"] + caps["ci2b"])
@@ -330,14 +352,24 @@ def loop_params(figures, caps, noise, temp_c):
     gbw1 = ota1["gbw_mhz"] * 1e6
     ota_v2 = sampled_noise_v2(*noise, feedback1)
 
-    # worst mismatch samples of this corner
-    offset1 = 1e-3 * worst_sample(figures, "ota_offset", "ota1_offset_mv", lambda v: max(v, key=abs))
-    offset2 = 1e-3 * worst_sample(figures, "ota_offset", "ota2_offset_mv", lambda v: max(v, key=abs))
-    psrr1 = worst_sample(figures, "ota1_psrr", "psrr_db", min)
-    supply1 = 10 ** (-psrr1 / 20)
-    # Clip y where the mirror's output switch leaves its 50 ohm budget: that switch joins Ci
-    # to the OTA output, and it still conducts well past the unit switch's window edge.
-    clip = 2 * (figures["switch_window"]["wmir_hi_v"] - VCMO) / FULL_SCALE_V
+    if dc_only:
+        offset1 = 1e-3 * figures["ota_offset"]["ota1_offset_mv"]
+        offset2 = 1e-3 * figures["ota_offset"]["ota2_offset_mv"]
+        supply1, clip = 0.0, math.inf
+        comp_offset = comp_hysteresis = 0.0
+    else:
+        # worst mismatch samples of this corner
+        offset1 = 1e-3 * worst_sample(figures, "ota_offset", "ota1_offset_mv",
+                                      lambda v: max(v, key=abs))
+        offset2 = 1e-3 * worst_sample(figures, "ota_offset", "ota2_offset_mv",
+                                      lambda v: max(v, key=abs))
+        psrr1 = worst_sample(figures, "ota1_psrr", "psrr_db", min)
+        supply1 = 10 ** (-psrr1 / 20)
+        # Clip y where the mirror's output switch leaves its 50 ohm budget: that switch joins
+        # Ci to the OTA output, and it still conducts well past the unit switch's window edge.
+        clip = 2 * (figures["switch_window"]["wmir_hi_v"] - VCMO) / FULL_SCALE_V
+        comp_offset = 1e-3 * figures["comp"]["offset_mv"] / adder_scale
+        comp_hysteresis = 1e-3 * figures["comp"]["hysteresis_mv"] / adder_scale
 
     return LoopParams(
         a1=caps["cs1"] / ci1, a2=caps["cs2"] / ci2,
@@ -353,8 +385,7 @@ def loop_params(figures, caps, noise, temp_c):
         feedback1=feedback1, feedback2=feedback2, t_transfer_s=T_TRANSFER,
         ktc_rms=math.sqrt(ktc_v2) / FULL_SCALE_V,
         ota_noise_rms=math.sqrt(ota_v2) / FULL_SCALE_V,
-        comp_offset=1e-3 * figures["comp"]["offset_mv"] / adder_scale,
-        comp_hysteresis=1e-3 * figures["comp"]["hysteresis_mv"] / adder_scale,
+        comp_offset=comp_offset, comp_hysteresis=comp_hysteresis,
         y1_dc=offset1 * y_per_v1, y2_dc=offset2 * y_per_v2,
         y1_per_supply_v=supply1 * y_per_v1, y2_per_supply_v=supply1 * y_per_v2,
         ci1_mismatch=(caps["ci1a"] - caps["ci1b"]) / ci1,

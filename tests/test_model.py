@@ -247,6 +247,40 @@ def test_loop_params_follow_the_capacitors():
         1e-3 * (1 + 0.5 * (8 + 0.968 * 2 + 0.124) / 16))
 
 
+def dc_figures():
+    """The runs of DC_BENCHES alone: one nominal ota_offset run, no comp, switch or PSRR."""
+    full = block_figures()
+    figures = {name: full[name] for name in ("ota1_ac", "ota2_ac", "int1_pole_pos",
+                                             "int1_pole_neg")}
+    figures["ota_offset"] = {"ota1_offset_mv": 0.7, "ota2_offset_mv": -0.2}
+    return figures
+
+
+def test_dc_params_take_the_nominal_offsets_and_drop_the_other_terms():
+    f = np.logspace(3, 9, 121)
+    noise = (f, np.full(f.size, 9e-9), 37e6 / f)
+    full = loop_params(block_figures(), block_caps(), noise, 27.0)
+    dc = loop_params(dc_figures(), block_caps(), noise, 27.0, dc_only=True)
+    assert dc.comp_offset == 0.0 and dc.comp_hysteresis == 0.0
+    assert dc.y1_clip == math.inf and dc.y1_per_supply_v == 0.0
+    # nominal 0.7 mV and -0.2 mV against the worst samples -2 mV and -0.4 mV
+    assert dc.y1_dc == pytest.approx(full.y1_dc * 0.7 / -2.0)
+    assert dc.y2_dc == pytest.approx(full.y2_dc * -0.2 / -0.4)
+    for name in ("a1", "a2", "dac_gain", "k1", "pole_a", "pole_b", "gbw1_hz", "ota_noise_rms"):
+        assert getattr(dc, name) == pytest.approx(getattr(full, name))
+
+
+def test_dc_params_need_their_runs():
+    f = np.logspace(3, 9, 121)
+    noise = (f, np.full(f.size, 9e-9), 37e6 / f)
+    figures = dc_figures()
+    del figures["ota_offset"]
+    with pytest.raises(KeyError):
+        loop_params(figures, block_caps(), noise, 27.0, dc_only=True)
+    with pytest.raises(BlockRunError):
+        loop_params(dc_figures(), block_caps(), noise, 27.0)
+
+
 def test_mismatch_header_takes_the_kit_sections_and_seed(tmp_path):
     libs = "/kit/models"
     header = tmp_path / "header.spice"
