@@ -1,9 +1,7 @@
-* int1_caps: Ci_a against Ci_b and Cs against Ci, from the drawn caps1
-* Copies X1 to X4 of the cell in .ac at 1 MHz. Each drives one plate with 1 V through 10 ohm and
-* senses the other plate's current into a 0 V source; every other port is at AC ground. C is
-* the sensed current over the driven plate's own voltage, so the source resistance drops out.
-* ci_ab_mismatch_pct is |Ci_a - Ci_b| over their mean: the two orientations of the mirrored
-* integrator see these two capacitors, so it bounds their pole difference (design review DR-2).
+caps1 drawn: Ci match and plate couplings
+
+* Each copy drives one plate through 10 ohm and reads another plate's current into 0 V, so
+* C is that current over the driven plate's own voltage and the source resistance drops out.
 Vac drive 0 dc 0 ac 1
 
 * Ci_a: CAB driven, CAT sensed

@@ -4,7 +4,6 @@ OTA1 open-loop and loop gain
 Vcmo vcmo 0 {vcmo}
 * charge-transfer phase held
 Vp1 p1 0 0
-* charge-transfer phase held
 Vp2 p2 0 {vddd}
 Vac acin 0 dc 0 ac 1
 Vib2 ib2 0 {vdd}
@@ -16,8 +15,6 @@ VddA vdda_a 0 {vdd}
 VddL vdda_l 0 {vdd}
 VddH vdda_h 0 {vdd}
 VddF vdda_f 0 {vdd}
-* The DC-only loop (1 G ohm into 1 F) holds the outputs in .op and is frozen in .ac. VC has
-* no DC path through the CMFB capacitors, so 1 MH ties it to the output CM it settles to.
 * The DC-only loop (1 G ohm into 1 F) holds the outputs in .op and is frozen in .ac. VC has
 * no DC path through the CMFB capacitors, so 1 MH ties it to the output CM it settles to.
 * open-loop instance A

@@ -452,10 +452,28 @@ measured by the bench named, at the corner named.
   tracks. **Fix:** VSS shield tracks and spines round CAT, CBT and the CAB/CBB pair
   (0.112 %), then a main array where every other group has as many Ci_a as Ci_b neighbours,
   across and up and down (0.100 % at tt, against 0.099 % with caps1's couplings removed).
-  Couplings of CAT and CBT to each fixed net now agree within 0.4 fF (about 9 fF each).
+  The couplings of CAT and CBT to each fixed net agree within 0.86 fF (int1_caps at tt, worst
+  net RBP: 1.08 fF against 0.23 fF).
 - **What:** RAP-SBP, RAP-RBP (338 fF) and CAB-CBB (302 fF) remain. **Cause:** neighbouring
   bottom-plate tracks. Left as they are: the input and reference plates are all driven in P1
   and SBP/SBN are shorted in P2, and CAB-CBB joins the two outputs and swaps with the mirror.
+- **What:** a VSS shield left out between a Ci top-plate track and its neighbour passes DRC and
+  LVS, and neither caps1_ci_match nor int1_flip sees it. The planted fault
+  `caps1_shield_dropped` leaves out the shield between CAT and SBP in caps1's channel list:
+  CAT-SBP grows from 2.0 fF to 53.7 fF while CBT-SBP stays at 1.4 fF. ci_ab_mismatch_pct stays
+  near 0.006 %, and int1_flip reads 0.0355 % clean and 0.0360 % slipped at tt, because its
+  input is zero and its DAC idles while it measures the pole. **Cause:** a coupling that one
+  Ci's plate has and its twin's lacks takes that net's charge to the P side in one mirror
+  orientation and to the N side in the other, and no row measured it. **Fix:** int1_caps
+  drives each Ci plate in turn and prints the worst difference between the two Ci's couplings
+  to any one other net of caps1, over Ci. The row caps1_ci_coupling holds it to a quarter of
+  the 0.05 % that caps1_ci_match allows (0.0125 %, 2 fF on 16.04 pF), at tt only, because no
+  corner changes the geometry. Measured by the bench at tt:
+
+  | layout | worst difference | over Ci |
+  |---|---|---|
+  | clean | 0.86 fF (CAT and CBT to RBP) | 0.0053 % |
+  | shield dropped | 52.3 fF (CAT and CBT to SBP) | 0.33 % |
 
 ## Crossed corners (make crossed, outside CI)
 Each block's short bench ran once at six crossings of the specification's ranges, on the
