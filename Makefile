@@ -1,4 +1,5 @@
 # dsm build and sign-off
+.DELETE_ON_ERROR:
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -50,19 +51,35 @@ pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
 # Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators.
-# Magic crashes when HOME is unset, so it gets HOME even if empty.
+# Magic crashes when HOME is unset, so it gets HOME even if empty. It also exits 0 after a Tcl
+# error, so layout/draw.tcl runs the drawing inside catch, and old GDS files are removed first
+# so that a failed run leaves none behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout extracted
+DRAWN := ota1 caps1 mirror1
+MERGED := $(DRAWN:%=build/extracted/%.merged.spice)
+.PHONY: layout extract extracted
 layout:
 	mkdir -p build/layout
-	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+	rm -f $(DRAWN:%=build/layout/%.gds)
+	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
+	@for c in $(DRAWN); do test -s build/layout/$$c.gds || \
+	  { echo "layout: build/layout/$$c.gds was not written"; exit 1; }; done
 
 # Extracts the drawn cells and merges their parallel fingers and unit capacitors into the
-# netlists that dsm.toml simulates.
-extracted: layout
-	signoff extract signoff/int1.toml ota1 caps1 mirror1
-	for c in ota1 caps1 mirror1; do \
-	  $(PYTHON) layout/merge.py build/extracted/$$c.spice build/extracted/$$c.merged.spice; done
+# netlists that dsm.toml simulates. Each merged netlist is removed before it is made again, so
+# that a failed extraction or merge leaves none behind.
+extract: layout
+	rm -f $(MERGED)
+	signoff extract signoff/int1.toml $(DRAWN)
+
+# One extraction writes every CELL.spice
+$(DRAWN:%=build/extracted/%.spice): extract ;
+
+build/extracted/%.merged.spice: build/extracted/%.spice layout/merge.py
+	rm -f $@
+	$(PYTHON) layout/merge.py $< $@
+
+extracted: $(MERGED)
 
 # Each block's short bench at the crossed corners of benches/crossed.toml, outside CI; the
 # results are recorded in doc/design-notes.md.
