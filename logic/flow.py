@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """dsm decimator flow"""
 import json
+import math
 import os
 import re
 import shutil
@@ -17,6 +18,10 @@ CORNERS = {
     "fast": LIBRARIES / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 STEP = re.compile(r"^Running \S+, stage (\S+)$")
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.M)
+HOLD = re.compile(r"^worst hold (start|end|slack) (.+)$", re.M)
+ELECTRICAL = re.compile(r"^violations (max_slew|max_capacitance|max_fanout) (\S+)$", re.M)
+KINDS = {"max_slew": "max slew", "max_capacitance": "max capacitance", "max_fanout": "max fanout"}
 
 
 def fail(message):
@@ -54,20 +59,54 @@ def route_violations(work):
         fail(f"no DRC count in {metrics}: {error}")
 
 
-def corner_slacks(work, corner):
-    """Worst setup and hold slack in ns with this corner's library alone loaded."""
+def finite(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{what} '{text}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{what} is {text}: no constrained path was timed")
+    return value
+
+
+def read_timing(text, corner):
+    """Slacks, worst hold path and electrical violations from report.tcl's output."""
+    slacks = dict(SLACK.findall(text))
+    hold = dict(HOLD.findall(text))
+    counts = dict(ELECTRICAL.findall(text))
+    if set(slacks) != {"max", "min"}:
+        fail(f"no worst setup and hold slack in the {corner} corner's report")
+    setup = finite(slacks["max"], f"the {corner} corner's setup slack")
+    worst = finite(slacks["min"], f"the {corner} corner's hold slack")
+    if set(hold) != {"start", "end", "slack"}:
+        fail(f"no worst hold path in the {corner} corner's report")
+    path_slack = finite(hold["slack"], f"the {corner} corner's worst hold path slack")
+
+    # report_worst_slack rounds to 0.1 ps
+    if abs(path_slack - worst) > 1e-4:
+        fail(f"the {corner} corner's worst hold path has {path_slack} ns of slack, "
+             f"the worst hold slack is {worst} ns")
+
+    if set(counts) != set(KINDS) or not all(c.isdigit() for c in counts.values()):
+        fail(f"no count of each electrical violation in the {corner} corner's report")
+    electrical = {kind: int(counts[kind]) for kind in KINDS}
+    if "VIOLATED" in text and not sum(electrical.values()):
+        fail(f"the {corner} corner's report_check_types lists violations that its counts miss")
+    return {"setup": setup, "hold": worst, "start": hold["start"].strip(),
+            "end": hold["end"].strip(), "path_slack": path_slack, "electrical": electrical}
+
+
+def corner_timing(work, corner):
+    """Routed timing with this corner's library alone loaded."""
     results = work / "results" / "ihp-sg13g2" / "dsm_decimator" / "base"
     environment = dict(os.environ, CORNER_LIB=str(CORNERS[corner]), RESULTS_DIR=str(results))
     done = subprocess.run(["openroad", "-no_init", "-exit", str(LOGIC / "report.tcl")],
                           cwd=work, env=environment, capture_output=True, text=True)
     (work / f"timing_{corner}.log").write_text(done.stdout + done.stderr)
-    slacks = dict(re.findall(r"^worst slack (max|min) (\S+)$", done.stdout, re.M))
-    if done.returncode != 0 or set(slacks) != {"max", "min"}:
-        fail(f"no slack at the {corner} corner, see {work / f'timing_{corner}.log'}")
-    if "VIOLATED" in done.stdout:
-        print(f"flow: {corner} corner has slew, capacitance or fanout violations, "
-              f"see timing_{corner}.log")
-    return float(slacks["max"]), float(slacks["min"])
+    if done.returncode != 0:
+        fail(f"openroad failed at the {corner} corner with exit code {done.returncode}, "
+             f"see {work / f'timing_{corner}.log'}")
+    return read_timing(done.stdout, corner)
 
 
 def main():
@@ -77,17 +116,24 @@ def main():
 
     # read the routed figures
     violations = route_violations(work)
-    setup, hold = [], []
+    setup, hold, electrical = [], [], 0
     for corner in CORNERS:
-        corner_setup, corner_hold = corner_slacks(work, corner)
-        print(f"flow: {corner} corner, setup slack {corner_setup:.3f} ns, "
-              f"hold slack {corner_hold:.3f} ns")
-        setup.append(corner_setup)
-        hold.append(corner_hold)
+        timing = corner_timing(work, corner)
+        print(f"flow: {corner} corner, setup slack {timing['setup']:.4f} ns, "
+              f"hold slack {timing['hold']:.4f} ns")
+        print(f"flow: {corner} corner, worst hold path from {timing['start']} to {timing['end']}, "
+              f"slack {timing['path_slack']:.4f} ns")
+        print(f"flow: {corner} corner, " + ", ".join(
+            f"{count} {KINDS[kind]}" for kind, count in timing["electrical"].items())
+            + " violations")
+        setup.append(timing["setup"])
+        hold.append(timing["hold"])
+        electrical += sum(timing["electrical"].values())
 
     print(f"setup_slack_ns = {min(setup):.4f}")
     print(f"hold_slack_ns = {min(hold):.4f}")
     print(f"route_violations = {violations}")
+    print(f"electrical_violations = {electrical}")
 
 
 if __name__ == "__main__":
