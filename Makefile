@@ -52,15 +52,15 @@ pending:
 
 # Draws ota1, caps1 and mirror1 into build/layout/CELL.gds with the kit's Magic device generators.
 # Magic crashes when HOME is unset, so it gets HOME even if empty. It also exits 0 after a Tcl
-# error, so layout/draw.tcl runs the drawing inside catch, and old GDS files are removed first
-# so that a failed run leaves none behind.
+# error, so layout/draw.tcl runs the drawing inside catch. The old GDS files and the netlists
+# extracted from them are removed first, so that a failed run leaves none behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ota1 caps1 mirror1
 MERGED := $(DRAWN:%=build/extracted/%.merged.spice)
 .PHONY: layout extract extracted
 layout:
 	mkdir -p build/layout
-	rm -f $(DRAWN:%=build/layout/%.gds)
+	rm -f $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%.spice) $(MERGED)
 	HOME="$(HOME)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
 	@for c in $(DRAWN); do test -s build/layout/$$c.gds || \
 	  { echo "layout: build/layout/$$c.gds was not written"; exit 1; }; done
