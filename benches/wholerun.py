@@ -144,7 +144,8 @@ def model_half(folder):
 
 
 def run_both():
-    """Both inputs side by side, one ngspice thread and one folder each.
+    """Both inputs and the model half, one ngspice thread and one folder each, side by side as
+    far as the cores allow (the model half waits on a two-core machine).
 
     A run that ngspice ends with 'timestep too small' is started again from the beginning with
     the clock delayed by SHIFT, at most ATTEMPTS times. After a failed Newton step ngspice
@@ -152,15 +153,19 @@ def run_both():
     size converges (doc/design-notes.md); a 14 ps delay changes every step after the first edge."""
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     jobs, attempts, cpu, cpu_all = {}, {}, {}, {}
-    for tag, xfs in INPUTS.items():
+    waiting = [(tag, 0) for tag in INPUTS] + [("model", 0)]
+    cores = len(os.sched_getaffinity(0))
+    for tag in INPUTS:
         attempts[tag], cpu_all[tag] = 0, 0.0
-        proc, log, begun = start(run_dir / tag, xfs, 0)
-        jobs[proc.pid] = (tag, proc, log, begun)
 
-    proc, log, begun = start_model(run_dir / "model")
-    jobs[proc.pid] = ("model", proc, log, begun)
-
-    while jobs:
+    while waiting or jobs:
+        while waiting and len(jobs) < cores:
+            tag, attempt = waiting.pop(0)
+            if tag == "model":
+                proc, log, begun = start_model(run_dir / "model")
+            else:
+                proc, log, begun = start(run_dir / tag, INPUTS[tag], attempt)
+            jobs[proc.pid] = (tag, proc, log, begun)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in jobs:
             continue
@@ -189,8 +194,7 @@ def run_both():
             kept.write_text(text)
             print(f"{tag}: ngspice stalled at t = {float(stalled.group(1)) * 1e6:.3f} us "
                   f"(log kept in {kept}); starting again", flush=True)
-            proc, log, begun = start(run_dir / tag, INPUTS[tag], attempts[tag])
-            jobs[proc.pid] = (tag, proc, log, begun)
+            waiting.insert(0, (tag, attempts[tag]))
             continue
         why = [line.strip() for line in text.splitlines() if ERROR.search(line)]
         if proc.returncode != 0 or why:

@@ -128,12 +128,13 @@ def mismatch_header(header, seed, path):
 
 def run_blocks(run_dir, header, netlist, benches=BENCHES, parallel=PARALLEL, log=print,
                sampled=SAMPLED, samples=SAMPLES):
-    """Every block run in its own folder under run_dir, at most `parallel` at once, then the
-    sampled benches once for each seed (runs named BENCH_sN).
+    """Every block run in its own folder under run_dir, at most `parallel` at once and no more
+    than the cores, then the sampled benches once for each seed (runs named BENCH_sN).
 
     Returns ({run: {figure: value}}, {run: CPU seconds})."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    parallel = max(1, min(parallel, len(os.sched_getaffinity(0))))
     names = dict(benches)
     decks = {bench: (bench, header) for bench in benches}
     for seed in range(1, samples + 1):
