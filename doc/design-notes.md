@@ -189,7 +189,7 @@ measured by the bench named, at the corner named.
 - **What:** an ngspice `if` on an inline vector expression read the tokens as one vector name.
   **Fix:** the vector is computed with `let` first.
 
-## Whole modulator (dsm_tt, agree)
+## Whole modulator (agree)
 - **What:** the .op of the whole modulator fails (gmin and source stepping give up; with no
   nodesets source stepping converged to an integrator railed at 1 V). **Cause:** SC CMFB nodes
   with no DC path and the latches of clkgen and comp. **Fix:** a defined start: `uic` with
@@ -272,6 +272,44 @@ measured by the bench named, at the corner named.
   all saved 11 % (and brings the stalls back). None is taken: no setting of the integration
   gives the third that is missing, so the row stays open (`whole-run-cpu`).
 
+- **What:** where the whole run's time goes. Profiled on 40-cycle runs at tt (16 reset and 24
+  window cycles, +0.5 FS, one thread each, beside other work, so Newton iterations are the
+  cost and CPU seconds only a guide). Each run held one block still by tying its clocks or
+  its LATCH to a rail in a copy of the top level:
+
+  | run | Newton iterations | accepted points a cycle | CPU |
+  |---|---|---|---|
+  | as built | 30,875 | 165 | 159 s |
+  | comparator still (LATCH at VSS) | 31,891 | 172 | 140 s |
+  | int2 still (its phases at the rails) | 31,430 | 165 | 147 s |
+  | int1 still (its phases and D, DB at the rails) | 26,877 | 148 | 127 s |
+  | clkgen alone, every other block removed | 24,379 | 137 | 29 s |
+
+  About 130 of the 165 points of a cycle lie in the 10 ns after each CLK edge (58 after the
+  rise, 69 after the fall), and clkgen alone needs 80 % of the whole run's points and
+  iterations. **Cause:** clkgen's cascades and RC delays set the time step, and at each of its
+  points every other device of the modulator is evaluated as well (86 % of the CPU is device
+  evaluation, 334 PSP transistors, 104 of them in clkgen). The blocks' own activity adds
+  little: int1's 13 %, the comparator's and int2's nothing. The lever is clkgen: fewer
+  separate edge events, or fewer slow RC ramps, which the step must follow (points every
+  1 to 5 ns from 104 to 177 ns of the cycle, after P2D's delay).
+- **What:** three attempts at the budget on those 40-cycle runs. (1) trtol 14, twice ngspice's
+  default truncation tolerance: 24,129 iterations and 130 points a cycle (22 % fewer), the same
+  24 bits, y1 within 0.24 mV at each P2 end. On 274-cycle runs at tt (+0.5 FS) the sinc2
+  reading moved from 0.50122 to 0.50134 FS (0.012 % of FS), the analog power by 2 nW, and the
+  CPU fell from 1049 s to 830 s (171,258 against 218,677 iterations, beside other work).
+  Taken. (2) trtol 20: 21,443 iterations, but one run left the loop (y1 peak 1.11 FS against
+  0.61 FS). Rejected. (3) trtol 30: 20,444 iterations, the same bits, but y1 off by 1.9 mV.
+  Rejected. With trtol 14 a run costs about four fifths of the earlier 2.5 s a cycle, still
+  above the budget's 1.86 s, so `whole-run-cpu` stays open until clkgen is made leaner.
+- **What:** is a whole run dearer when more simulators run than there are cores? **Measured:**
+  20-cycle runs at tt, two of them pinned one to a core against six on the same two cores,
+  same host and moment: 77.6 s and 75.0 s of CPU a run alone (two batches), 73.0 s shared. The
+  oversubscription itself costs no CPU here; the 868 to 952 s of earlier CI runs against 631
+  to 685 s side by side came from the hosts and their load. agree and the model bench still
+  run no more simulators at once than the machine's cores, so on two cores agree's model half
+  waits for one of its whole runs.
+
 ## int1 benches (int1_settle, int1_flip, dac_trim)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
   the final-value run let the mirror keep swapping during the 2 us hold. **Fix:** the benches
@@ -345,6 +383,15 @@ measured by the bench named, at the corner named.
   (presets +1 and -1) and takes the poles from the difference exactly as int1_flip does (tt:
   0.99975 and 1.0001, as int1_flip prints), three block runs at a time: 2.5 min of wall time a
   corner in place of 4.5.
+- **What:** agree's model half ran every block run of the model bench (331 s of CPU at tt, 104 s
+  of it in the comparator, the switch windows and the 60 mismatch runs), although only some
+  terms reach a chopped-DC mean. **Measured:** with the block figures of tt, each group of
+  terms set to its ideal value in turn, the two 255-tap means moved by: the OTA offsets of the
+  worst sample 0.024 % of FS, the int1 pole and the A0 terms 0.012 % each, the comparator's
+  offset and hysteresis, the clip levels, the noise and the supply term nothing. **Fix:** the
+  model half runs only the int1 pole runs, ota1_ac, ota2_ac, ota1_noise and one nominal
+  ota_offset run (the transistor runs have no mismatch, so their own offsets are the nominal
+  ones), one at a time beside the whole runs; the model bench keeps the rest.
 - **Open:** at code 16 the transistors read a gain 0.16 % to 0.32 % above 1 (CI of ea72301),
   while the model and the tester, from the extracted capacitors, the source term and A0, put it
   0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
