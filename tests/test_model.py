@@ -1,5 +1,6 @@
 """Tests of the error-and-noise model"""
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -151,10 +152,15 @@ def test_read_figures_needs_every_name(tmp_path):
         read_figures(log, ["pole_a"])
 
 
-@pytest.mark.skipif(not Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models").is_dir(),
-                    reason="the kit's models are not on this machine")
+def kit_models():
+    """The kit's ngspice models under PDK_ROOT; a missing kit fails the test."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    assert models.is_dir(), f"the kit's models are not at {models}"
+    return models
+
+
 def test_capacitors_from_a_netlist(tmp_path):
-    models = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+    models = kit_models()
     header = tmp_path / "header.spice"
     header.write_text(f"* wcs\n.lib {models / 'cornerCAP.lib'} cap_wcs\n")
     unit = "cap_cmim w=10u l=10u m=1"
