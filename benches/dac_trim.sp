@@ -1,9 +1,9 @@
 int1 reference charge against the trim code
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
-.param tclk=195.3125n nrst=3 nclk=3
+.param tclk=195.3125n nrst=1 nclk={nrst}
 .param dv=1 t4=1 t3=0 t2=0 t1=0 t0=0
-.csparam tclk=195.3125n nrst=3
+.csparam tclk={tclk} nrst={nrst}
 .include $ROOT/benches/int1_drive.inc
 
 Vinp inp_s 0 0.25
@@ -28,8 +28,10 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 
 .control
 * y1 before and after the held P2 of the first cycle after reset, v = +1, codes 16, 0, 31
-let tz = nrst * tclk - 5n
-let tend = (nrst + 2) * tclk
+* z is taken at the end of the release cycle's P1, while the reset still holds Ci, because
+* the first cycle's start-up transient is still decaying at the end of its P2.
+let tz = (nrst + 0.5) * tclk - 5n
+let tend = (nrst + 0.5) * tclk + 150n
 let ty = tend - 5n
 tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)

@@ -1,6 +1,4 @@
 * int1 bench drive
-* Needs .param tclk, nrst (RST_N rises in P2 of cycle nrst-1) and nclk (CLK stays low from the
-* fall of cycle nclk on, so P2 holds).
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
@@ -25,6 +23,8 @@ Cib ibias 0 1p
 Xbias ibias ib1 ib2 vdda 0 bias
 
 * clock and reset through 50 ohm into 1 pF of pin and pad
+* CLK stays low from the fall of cycle nclk on, so that cycle's P2 holds. RST_N rises in P2
+* of cycle nrst - 1.
 Vck ckp 0 PULSE(0 1 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 Vcg ckg 0 PWL(0 {vddd} {(nclk+0.75)*tclk} {vddd} {(nclk+0.75)*tclk+0.2n} 0)
 Bck ck_s 0 V = v(ckp)*v(ckg)
@@ -36,7 +36,7 @@ Crst rst_n 0 1p
 Xclk clk rst_n p1 p1e p1s p1x p2 p2d chop mira mirb mirae mirbe latch rst vddd 0 clkgen
 
 * defined start (uic): the SC CMFB sense nodes at VCMO, the OTA outputs and inputs at their
-* operating point; everything else starts at zero and the reset cycles settle it
+* operating point; everything else starts at zero and the reset settles it
 .ic v(xint1.xota.vc)=0.26 v(xint2.xota.vc)=0.26
 .ic v(vcmi)=0.20 v(vcmo)=0.26 v(vrefp)=0.95 v(vrefn)=0.15
 .ic v(y1p)=0.26 v(y1n)=0.26 v(y2p)=0.26 v(y2n)=0.26

@@ -1,5 +1,8 @@
 * int1 pole bench circuit
-* input +0.1 FS * xs and v = xs through cycle A, then zero and the DAC idle
+
+* input +0.1 FS * xs and v = xs through cycle A = nrst + 1, then zero and the DAC idle
+* The release cycle and A integrate without a mirror swap, 0.45 FS * xs each, so y1 leaves A
+* at +-0.9 FS.
 Vinp inp_s 0 PWL(0 {0.25+0.01*xs} {(nrst+2)*tclk} {0.25+0.01*xs} {(nrst+2)*tclk+0.2n} 0.25)
 Rinp inp_s inp 100
 Cinp inp 0 2p

@@ -1,13 +1,14 @@
 int1 pole run, one preset
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
-.param tclk=195.3125n nrst=3 nclk=20 xs=1
-.csparam tclk=195.3125n nrst=3
+.param tclk=195.3125n nrst=1 nclk=20 xs=1
+.csparam tclk={tclk} nrst={nrst}
 .include $ROOT/benches/int1_drive.inc
 
 .include $ROOT/benches/int1_flip.inc
 
 .control
+* y1 at the end of cycles A to A+5, as int1_flip takes them
 let tend = (nrst + 7) * tclk
 tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)

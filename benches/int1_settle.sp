@@ -1,16 +1,13 @@
 int1 settling in P2 through the real switches and phases
-* D held at v = +1, trim code 16. The release cycle and the one after it integrate without a
-* mirror swap (CHOP stays 0 there): with x = +0.1 FS each adds 0.45 FS, so y1 reaches +0.9 FS.
-* The next cycle swaps the mirror and samples x = -0.8 FS: the measured flip to -0.8 FS, a
-* 1.7 FS differential step. CLK stops low after that cycle's fall, so its P2 holds 2 us and
-* its end is the final value. settle_ns is the last exit from +-0.05 % of the step, counted
-* from the start of the mirror's break; err85_pct is the error 85 ns after that start.
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
-.param tclk=195.3125n nrst=3 nclk=5
+.param tclk=195.3125n nrst=1 nclk={nrst+2}
+.csparam tclk={tclk} nrst={nrst}
 .include $ROOT/benches/int1_drive.inc
 
-* input through the pin source: +0.1 FS, then -0.8 FS from the flip cycle on
+* input through the pin source, +0.1 FS then -0.8 FS from the flip cycle on
+* The release cycle and the next add 0.45 FS each without a mirror swap (CHOP stays 0), so
+* y1 enters the flip cycle at +0.9 FS and steps 1.7 FS.
 Vinp inp_s 0 PWL(0 0.26 {(nrst+2)*tclk} 0.26 {(nrst+2)*tclk+0.2n} 0.17)
 Rinp inp_s inp 100
 Cinp inp 0 2p
@@ -26,7 +23,10 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 .options maxord=2
 
 .control
-tran 0.05n 3.2u 0 0.2n uic
+* CLK stops low after the flip cycle's fall, so its P2 holds 250 ns. The final value is the
+* mean of the last 100 ns, which start about 150 ns after the break.
+let tend = (nrst + 2.5) * tclk + 250n
+tran 0.05n $&tend 0 0.5n uic
 let vh = v(vddd)[0]/2
 let y1 = v(y1p) - v(y1n)
 
@@ -36,7 +36,8 @@ let esum = v(mirae) + v(mirbe)
 meas tran tbrk when esum=$&vh fall=1 from=$&trel
 
 * final value, start value, band
-meas tran yinf avg y1 from=3.0u to=3.1u
+let tfinal = tend - 100n
+meas tran yinf avg y1 from=$&tfinal to=$&tend
 let tst = tbrk - 0.2n
 meas tran ystart find y1 at=$&tst
 let step = abs(yinf - ystart)
@@ -44,11 +45,11 @@ let band = 0.0005 * step
 let err = abs(y1 - yinf) - band
 
 * last exit from the band within P2
-let tend = tbrk + 96n
-meas tran tlast when err=0 cross=last from=$&tbrk to=$&tend
-meas tran eend find err at=$&tend
+let twindow = tbrk + 96n
+meas tran tlast when err=0 cross=last from=$&tbrk to=$&twindow
+meas tran eend find err at=$&twindow
 if eend > 0
-  let tlast = tend
+  let tlast = twindow
 end
 let t85 = tbrk + 85n
 meas tran y85 find y1 at=$&t85
