@@ -310,7 +310,7 @@ measured by the bench named, at the corner named.
   run no more simulators at once than the machine's cores, so on two cores agree's model half
   waits for one of its whole runs.
 
-## int1 benches (int1_settle, int1_flip, dac_trim)
+## int1 benches (int1_settle, int1_flip, dac_trim, dac_sign)
 - **What:** int1_settle read 18 ns while the error at 85 ns was 3.7 % (first cut). **Cause:**
   the final-value run let the mirror keep swapping during the 2 us hold. **Fix:** the benches
   now take their phases from the real clkgen behind a 50 ohm CLK source, and CLK stops low
@@ -330,6 +330,38 @@ measured by the bench named, at the corner named.
   schematic pole is now 0.9997 and 1.0001 in the two orientations at tt.
 - **Check (RV-8):** int1_settle at tt on the schematic gives 47.00 ns with 3 reset cycles and
   47.09 ns with 6 (one run each, outside CI), so the figure does not move with the start.
+- **What:** the four benches took 90 to 390 s of wall time a corner in CI. **Fix:** they start
+  with one reset cycle instead of three (RST_N rises in P2 of cycle 0) and keep the clkgen
+  phases, the pin-table sources, the int2 and adder load and the defined start. int1_settle
+  holds the flip cycle's P2 for 250 ns instead of 2 us, at a 0.5 ns maximum step instead of
+  0.2 ns; dac_trim and dac_sign hold the release cycle's P2 for 150 ns instead of 293 ns;
+  int1_flip (and the model's int1_pole runs) runs 8 cycles instead of 10 and still measures
+  six. Measured by the benches at each row's corner of least margin, one run of each version
+  beside other work (CPU of the ngspice process, which moves by up to 20 % with the load):
+
+  | bench | corner | long | short | margin | move | CPU long | CPU short |
+  |---|---|---|---|---|---|---|---|
+  | int1_settle | fast_hot | 62.03 ns | 61.81 ns | 22.97 ns | 0.22 ns | 188 s | 57 s |
+  | int1_flip | fast_cold | 0.04461 % | 0.04468 % | 0.0054 % | 0.00007 % | 195 s | 172 s |
+  | dac_trim, code 0 | slow_cold | -3.414 % | -3.411 % | 0.314 % | 0.003 % | 133 s | 64 s |
+  | dac_trim, code 31 | slow_cold | 3.148 % | 3.151 % | 0.248 % | 0.002 % | (same run) | (same run) |
+  | dac_sign, gp and gm | slow_cold | 98.72, -98.91 mV | 98.87, -99.08 mV | 98.7 mV | 0.17 mV | 96 s | 58 s |
+
+  Every move is under a tenth of its margin, at the other four corners too (settle_ns at most
+  0.38 ns, flip_asym_pct 0.0006 % at fast_hot, the trim range 0.020 % at slow_hot).
+- **What:** with one reset cycle, dac_trim read trim_lo_pct 0.03 % away from the long bench at
+  tt. **Cause:** y1 before the transfer was taken at the end of the last reset cycle's P2,
+  where the start-up transient of the first cycle is still decaying (-6 mV at tt); at the slow
+  corners the long bench left a residue there too (slow_hot: -3.429 % with it, -3.413 %
+  without). **Fix:** dac_trim and dac_sign take y1 at the end of the release cycle's P1, while
+  the reset still holds Ci.
+- **Check:** at tt, int1_settle's y1 moves by 0.2 uV between 150 ns and 2 us after the break,
+  against a band of 170 uV, so a 250 ns hold gives the same final value.
+- **Tried:** a 1 ns maximum step in int1_flip moved the figure by 0.00008 % at fast_cold and
+  saved 12 % of the Newton iterations. Not taken, because the clkgen stalls under Whole
+  modulator came with steps of 0.5 to 1.7 ns.
+- **Check:** int1_pole follows int1_flip. At fast_cold the model's two pole runs give 0.99980
+  and 1.00025 (0.04468 %), as int1_flip prints.
 
 ## Trim tester (trim)
 - **What:** the first trim runs read -0.61 % of gain error before trim at every corner, so the
