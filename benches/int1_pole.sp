@@ -8,7 +8,7 @@ int1 pole run, one preset
 .include $ROOT/benches/int1_flip.inc
 
 .control
-* y1 at the end of cycles A to A+5, as int1_flip takes them
+* y1 at the end of cycles A to A+5
 let tend = (nrst + 7) * tclk
 tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)

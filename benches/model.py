@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.blocks import BENCHES, BlockRunError, corner_params, worst_sample  # noqa: E402
+from model.blocks import (BENCHES, BlockRunError, corner_params, flip_asym_pct,  # noqa: E402
+                          worst_sample)
 from model.dsp import F_BAND_HZ, FS_HZ, OSR, demodulate, sndr_db  # noqa: E402
 from model.loop import LoopParams, simulate, tone_dbfs  # noqa: E402
 
@@ -63,6 +64,11 @@ def main():
     print(f"ota1_psrr_worst_db = {worst_sample(figures, 'ota1_psrr', 'psrr_db', min):.4g}")
     for name, value in caps.items():
         print(f"{name}_pf = {value * 1e12:.5g}")
+
+    # int1 pole in each mirror orientation
+    print(f"pole_a = {params.pole_a:.8f}")
+    print(f"pole_b = {params.pole_b:.8f}")
+    print(f"flip_asym_pct = {flip_asym_pct(params.pole_a, params.pole_b):.6g}")
 
     # parameters
     for name, value in params.items():

@@ -58,9 +58,7 @@ Xdut vdda vddd 0 inp inn vcmi vcmo vrefp vrefn ibias clk rst_n vddd 0 0 0 0 out 
 * Trap at reltol 1e-3 on purpose: over 40 cycles it gave the same bits and y peaks as gear at
 * reltol 1e-4; gear at 1e-3 departed from them after 25 cycles and took half again as long.
 * xmu = 0.4 damps trap's point-to-point ringing, which stopped a 274-cycle run at tt.
-* trtol = 14 (twice the default) saves a fifth of the time points, which clkgen's edges set; at
-* tt the sinc2 reading moved by 0.012 % of FS, and trtol 20 broke the run.
-.options acct reltol=1e-3 method=trap xmu=0.4 trtol=14
+.options acct reltol=1e-3 method=trap xmu=0.4
 .save v(out) v(chop) i(vdda) i(vibm) v(ibias) v(vdda) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 .control

@@ -40,7 +40,7 @@ DC_BENCHES = {name: BENCHES[name] for name in
               ("int1_pole_pos", "int1_pole_neg", "ota1_ac", "ota2_ac", "ota1_noise")}
 DC_BENCHES["ota_offset"] = SAMPLED["ota_offset"]
 
-# The two int1 pole runs are int1_flip's two transients, run side by side.
+# The two int1 pole runs, presets +1 and -1 of benches/int1_flip.inc, side by side.
 DECKS = {"int1_pole_pos": ("int1_pole", "xs=1"), "int1_pole_neg": ("int1_pole", "xs=-1")}
 PARALLEL = 3
 BOLTZMANN = 1.380649e-23
@@ -307,8 +307,13 @@ def worst_sample(figures, bench, name, pick):
     return pick(values)
 
 
+def flip_asym_pct(pole_a, pole_b):
+    """Difference of the two orientations' pole magnitudes over their mean, in %."""
+    return 200.0 * abs(pole_a - pole_b) / (pole_a + pole_b)
+
+
 def poles(figures):
-    """int1's pole magnitudes (pole_a, pole_b) as int1_flip takes them from its two runs.
+    """int1's pole magnitudes (pole_a, pole_b) from the two pole runs.
 
     The difference of the runs with opposite presets cancels the offset: dy[n] = -p dy[n-1].
     Cycles A+1, A+3 and A+5 use one orientation (pole_b), A+2 and A+4 the other (pole_a)."""

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ideal_loop  # noqa: E402
-from model.blocks import (BlockRunError, capacitors, loop_params, mismatch_header, read_figures,  # noqa: E402
-                          read_noise, sampled_noise_v2)
+from model.blocks import (BlockRunError, capacitors, flip_asym_pct, loop_params,  # noqa: E402
+                          mismatch_header, poles, read_figures, read_noise, sampled_noise_v2)
 from model.dsp import FS_HZ, demodulate  # noqa: E402
 from model.finite_gain import crossing, sweep  # noqa: E402
 from model.loop import (LoopParams, chopped_dc, gain_terms, settle, simulate,  # noqa: E402
@@ -210,6 +210,15 @@ def pole_runs(pole_a, pole_b, offset=0.013):
     pos = {f"y{k}": offset + v / 2 for k, v in enumerate(d)}
     neg = {f"y{k}": offset - v / 2 for k, v in enumerate(d)}
     return pos, neg
+
+
+def test_flip_asymmetry_from_the_pole_runs():
+    pos, neg = pole_runs(0.9996, 1.0002)
+    pole_a, pole_b = poles({"int1_pole_pos": pos, "int1_pole_neg": neg})
+    assert (pole_a, pole_b) == (pytest.approx(0.9996), pytest.approx(1.0002))
+    assert flip_asym_pct(pole_a, pole_b) == pytest.approx(200 * 0.0006 / 1.9998)
+    assert flip_asym_pct(pole_b, pole_a) == flip_asym_pct(pole_a, pole_b)
+    assert flip_asym_pct(0.9998, 0.9998) == 0.0
 
 
 def block_figures():
