@@ -1,4 +1,4 @@
-int1 reference charge against the trim code
+int1 DAC sign and reference charge against the trim code
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .param tclk=195.3125n nrst=1 nclk={nrst}
@@ -27,7 +27,8 @@ Xadd sbp sbn y1p y1n y2p y2n sump sumn vcmi p1 p2 0 adder
 .save v(y1p) v(y1n)
 
 .control
-* y1 before and after the held P2 of the first cycle after reset, v = +1, codes 16, 0, 31
+* y1 before and after the held P2 of the first cycle after reset, v = +1 at codes 16, 0, 31,
+* then v = -1 at code 16
 * z is taken at the end of the release cycle's P1, while the reset still holds Ci, because
 * the first cycle's start-up transient is still decaying at the end of its P2.
 let tz = (nrst + 0.5) * tclk - 5n
@@ -53,11 +54,21 @@ tran 0.1n $&tend 0 0.5n uic
 let y = v(y1p) - v(y1n)
 meas tran z31 find y at=$&tz
 meas tran y31 find y at=$&ty
+alterparam t3=0
+alterparam t2=0
+alterparam t1=0
+alterparam t0=0
+alterparam dv=-1
+reset
+tran 0.1n $&tend 0 0.5n uic
+let y = v(y1p) - v(y1n)
+meas tran zm find y at=$&tz
+meas tran ym find y at=$&ty
 
 * reference charge against code 16
 let g16 = tran1.y16 - tran1.z16
 let g0 = tran2.y0 - tran2.z0
-let g31 = y31 - z31
+let g31 = tran3.y31 - tran3.z31
 let trim_lo_pct = 100 * (g0/g16 - 1)
 let trim_hi_pct = 100 * (g31/g16 - 1)
 let trim_lsb_pct = (trim_hi_pct - trim_lo_pct) / 31
@@ -66,5 +77,15 @@ echo "trim_lo_pct = $&trim_lo_pct"
 echo "trim_hi_pct = $&trim_hi_pct"
 echo "trim_lsb_pct = $&trim_lsb_pct"
 echo "y1_code16_fs = $&y1_code16_fs"
+
+* truth table
+let gm = ym - zm
+let dac_sign_ok = 0
+if g16 > 0
+  if gm < 0
+    let dac_sign_ok = 1
+  end
+end
+echo "dac_sign_ok = $&dac_sign_ok"
 .endc
 .end

@@ -33,11 +33,12 @@ SAMPLES = 30
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                  "cornerHBT.lib")
 
-# Block runs that move the agree bench's two chopped-DC means. The comparator's terms, the
-# clip levels and the supply term left both 255-tap means unchanged at tt, so their runs are
-# left to the model bench; the OTA offsets are the nominal ones, as in the transistor runs.
-DC_BENCHES = {name: BENCHES[name] for name in
-              ("int1_pole_pos", "int1_pole_neg", "ota1_ac", "ota2_ac", "ota1_noise")}
+# Block runs of the agree bench's model half. The comparator's terms, the clip levels and the
+# supply term left both 255-tap means unchanged at tt, so their runs are left to the model
+# bench; the OTA offsets are the nominal ones, as in the transistor runs. The int1 pole runs
+# are left to the model bench too: at tt the measured poles moved the means by 0.012 % of FS,
+# a fortieth of the agreement bar, and cost 150 s of CPU a corner, so the pole comes from A0.
+DC_BENCHES = {name: BENCHES[name] for name in ("ota1_ac", "ota2_ac", "ota1_noise")}
 DC_BENCHES["ota_offset"] = SAMPLED["ota_offset"]
 
 # The two int1 pole runs, presets +1 and -1 of benches/int1_flip.inc, side by side.
@@ -330,8 +331,8 @@ def loop_params(figures, caps, noise, temp_c, dc_only=False):
     """LoopParams from the block runs (figures as run_blocks returns them), the capacitors
     (capacitors()), the OTA1 noise (read_noise()) and the temperature in C.
 
-    dc_only takes the runs of DC_BENCHES: the nominal OTA offsets, and no comparator, clip or
-    supply term."""
+    dc_only takes the runs of DC_BENCHES: the nominal OTA offsets, the int1 pole from A0, and
+    no comparator, clip or supply term."""
     ota1, ota2 = figures["ota1_ac"], figures["ota2_ac"]
     ci1 = 0.5 * (caps["ci1a"] + caps["ci1b"])
     ci2 = 0.5 * (caps["ci2a"] + caps["ci2b"])
@@ -358,6 +359,7 @@ def loop_params(figures, caps, noise, temp_c, dc_only=False):
     gbw1 = ota1["gbw_mhz"] * 1e6
     ota_v2 = sampled_noise_v2(*noise, feedback1)
 
+    pole_a, pole_b = (None, None) if dc_only else poles(figures)
     if dc_only:
         offset1 = 1e-3 * figures["ota_offset"]["ota1_offset_mv"]
         offset2 = 1e-3 * figures["ota_offset"]["ota2_offset_mv"]
@@ -385,7 +387,7 @@ def loop_params(figures, caps, noise, temp_c, dc_only=False):
         a0_1_db=(ota1["a0_lo_db"], ota1["dc_gain_db"], ota1["a0_hi_db"]),
         a0_2_db=(ota2["a0_lo_db"], ota2["dc_gain_db"], ota2["a0_hi_db"]),
         k1=k1, k2=k2,
-        pole_a=poles(figures)[0], pole_b=poles(figures)[1],
+        pole_a=pole_a, pole_b=pole_b,
         gbw1_hz=gbw1, gbw2_hz=ota2["gbw_mhz"] * 1e6,
         slew1_vus=ota1["slew_vus"], slew2_vus=ota2["slew_vus"],
         feedback1=feedback1, feedback2=feedback2, t_transfer_s=T_TRANSFER,

@@ -297,11 +297,15 @@ measured by the bench named, at the corner named.
   default truncation tolerance: 24,129 iterations and 130 points a cycle (22 % fewer), the same
   24 bits, y1 within 0.24 mV at each P2 end. On 274-cycle runs at tt (+0.5 FS) the sinc2
   reading moved from 0.50122 to 0.50134 FS (0.012 % of FS), the analog power by 2 nW, and the
-  CPU fell from 1049 s to 830 s (171,258 against 218,677 iterations, beside other work).
-  Taken. (2) trtol 20: 21,443 iterations, but one run left the loop (y1 peak 1.11 FS against
-  0.61 FS). Rejected. (3) trtol 30: 20,444 iterations, the same bits, but y1 off by 1.9 mV.
-  Rejected. With trtol 14 a run costs about four fifths of the earlier 2.5 s a cycle, still
-  above the budget's 1.86 s, so `whole-run-cpu` stays open until clkgen is made leaner.
+  CPU fell from 1049 s to 830 s (171,258 against 218,677 iterations, beside other work). In
+  the CI run of 4f545fc, though, the slow_hot -0.5 FS run stalled with 'timestep too small'
+  twice in a row (at 20.6 us and at 1.09 us, 8 and 13 ns after a CLK fall, where P2D rises
+  and the DAC switches after the last flat corner of the clock), where the default trtol had
+  run twenty whole runs without a restart. Rejected: the larger steps reach the DAC's
+  cascade. (2) trtol 20: 21,443 iterations, but one run left the loop (y1 peak 1.11 FS
+  against 0.61 FS). Rejected. (3) trtol 30: 20,444 iterations, the same bits, but y1 off by
+  1.9 mV. Rejected. No setting of the integration gives the fifth that is missing, so
+  `whole-run-cpu` stays open until clkgen is made leaner.
 - **What:** is a whole run dearer when more simulators run than there are cores? **Measured:**
   20-cycle runs at tt, two of them pinned one to a core against six on the same two cores,
   same host and moment: 77.6 s and 75.0 s of CPU a run alone (two batches), 73.0 s shared. The
@@ -423,7 +427,18 @@ measured by the bench named, at the corner named.
   offset and hysteresis, the clip levels, the noise and the supply term nothing. **Fix:** the
   model half runs only the int1 pole runs, ota1_ac, ota2_ac, ota1_noise and one nominal
   ota_offset run (the transistor runs have no mismatch, so their own offsets are the nominal
-  ones), one at a time beside the whole runs; the model bench keeps the rest.
+  ones), one at a time beside the whole runs; the model bench keeps the rest. The int1 pole
+  runs were first kept too, but they cost 150 s of CPU a corner for 0.012 % of FS, so in the
+  model half the pole comes from A0 (tt: means 0.49939 and -0.49951 FS against 0.49976 and
+  -0.49976 FS with the worst offsets and the measured poles, from the same block figures).
+- **What:** the CI run of 4f545fc still cost 16,000 s of CPU (38 min on eight cores), and
+  some decks ran twice at a corner: int1_flip ran the same two transients as the model's int1
+  pole runs (847 s in all), comp and switch_window ran inside the model bench and again on
+  their own, and dac_sign repeated dac_trim's code-16 run. **Fix:** the rows int1_flip_symmetry,
+  comp_delay, comp_hysteresis and switch_budget read the model bench's block runs (it prints
+  flip_asym_pct from its pole runs), the int1_flip deck goes, the comp bench runs only for its
+  30 mismatch samples, and dac_trim adds a v = -1 run at code 16 and prints dac_sign_ok
+  (identical figures at tt: y1 steps of 99.462 mV and -99.70 mV in both benches).
 - **Open:** at code 16 the transistors read a gain 0.16 % to 0.32 % above 1 (CI of ea72301),
   while the model and the tester, from the extracted capacitors, the source term and A0, put it
   0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
