@@ -63,51 +63,54 @@ the datasheet's section on the analog input gives the rest.
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
-an empty HOME, started 2026-12-21 02:10 UTC on commit 6b2339e (its table is
-`build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its C-only
-extraction with its parallel fingers merged, every other cell on its schematic with estimated
-wire loads; the model rows come from the error-and-noise model fed by that corner's block
-simulations. "Worst" is the worst of the five corners (tt; slow_cold ss 1.14 V -20 C;
+an empty HOME, started 2026-12-21 09:34 UTC on commit 34644f4 on six cores of this machine (its
+table is `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its
+C-only extraction with its parallel fingers merged, every other cell on its schematic with
+estimated wire loads; the model rows come from the error-and-noise model fed by that corner's
+block simulations. "Worst" is the worst of the five corners (tt; slow_cold ss 1.14 V -20 C;
 slow_hot ss 1.14 V 85 C; fast_hot ff 1.26 V 85 C; fast_cold ff 1.26 V -20 C) unless the row
 names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 
 | row (locked unless marked) | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| sndr_peak | >= 76 dB | 80.36 dB (80.69 at tt) | slow_hot | model | met |
-| sndr_peak_80 (stretch) | >= 80 dB | 80.36 dB | slow_hot | model | met |
-| ripple_spur (stretch), 50 mV at 1 kHz, worst PSRR sample | <= -100 dBFS | -108.5 dBFS | fast_cold | model | met |
-| gain_error_trimmed, 20 samples a corner | +-0.25 % | 0.026 % | tt, sample 18 | model | met |
-| model_agreement (sinc2 means, +-0.5 FS) | <= 0.5 % FS | 0.195 % FS | slow_cold | model, extracted | met |
-| dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.122 % at tt; 0.159 % worst | tt; slow_cold | extracted | met |
+| sndr_peak | >= 76 dB | 79.96 dB (81.11 at tt) | slow_hot | model | met |
+| sndr_peak_80 (stretch) | >= 80 dB | 79.96 dB | slow_hot | model | missed (stretch, listed in `signoff/pending`) |
+| ripple_spur (stretch), 50 mV at 1 kHz, worst PSRR sample | <= -100 dBFS | -106.6 dBFS | fast_cold | model | met, but the model has no in-band supply path yet (review-RV-15 in `signoff/pending`) |
+| gain_error_trimmed, 20 samples a corner | +-0.25 % | +-0.026 % | | model | met |
+| model_agreement (sinc2 means, +-0.5 FS) | <= 0.5 % FS | 0.208 % FS | slow_hot | model, extracted | met |
+| dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.122 % at tt; 0.159 % worst | tt; slow_cold, slow_hot | extracted | met |
 | analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.792 mW | tt | extracted | met |
 | ota1_dc_gain | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | extracted | met |
-| int1_settling (real clkgen phases) | <= 85 ns | 62.0 ns | fast_hot | extracted | met |
-| ota1_psrr, worst of 30 samples | >= 30 dB | 75.4 dB | tt, sample 21 | extracted | met |
+| int1_settling (real clkgen phases) | <= 85 ns | 61.8 ns | fast_hot | extracted | met |
+| ota1_psrr, worst of 30 samples | >= 30 dB | 75.4 dB | tt | extracted | met |
 | ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | extracted, schematic | met |
 | ota1_cm_phase_margin, ota2_cm_phase_margin | >= 45 deg | 70.5 deg, 48.0 deg | fast_hot | extracted, schematic | met |
 | logic_bench (Icarus against the model, reset test) | 0 failures | 0 | | logic | met |
 | logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 80.5 ns, 0.094 ns | | routed logic | met |
-| logic_route_violations | 0 | 0 | | routed logic | met |
+| logic_route_violations, logic_electrical_violations (project) | 0 | 0, 0 | | routed logic | met |
 | switch_budget (project) | <= 1 | 0.72 | slow_hot | schematic | met |
 | ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 2.66 mV | fast_hot | extracted, schematic | met |
 | ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | 6.71 mV, 8.97 mV | tt | extracted, schematic | met |
 | ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | extracted, schematic | met |
-| int1_flip_symmetry (project) | <= 0.05 % | 0.045 % | fast_cold | extracted | met |
+| int1_flip_symmetry (project), from the model bench's pole runs | <= 0.05 % | 0.045 % | fast_cold | extracted | met |
 | comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | schematic | met |
 | comp_hysteresis, comp_offset (project; offset 3 sigma of 30 samples) | <= 1 mV, +-10 mV | 0.077 mV, -5.31 mV | slow_cold, tt | schematic | met |
-| trim_range_low / _high (project): codes 0 and 31 against 16 | <= -3.1 % / >= 2.9 % | -3.41 % / +3.15 % | slow_cold | extracted | met |
-| dac_sign (project) | 1 | 1 | all | extracted | met |
+| trim_range_low / _high (project): codes 0 and 31 against 16 | <= -3.1 % / >= 2.9 % | -3.41 % / +3.15 % | slow_hot | extracted | met |
+| dac_sign, dac_sign_typical (project) | 1 | 1 | all | extracted | met |
 | clock_nonoverlap (project) | >= 2 ns | 2.19 ns | fast_cold | schematic | met |
 | clock_mirror_early, clock_mirror_after_p1, clock_p1e_lead (project) | >= 0.3, 0.1, 1 ns | 0.45, 0.29, 1.35 ns | fast corners | schematic | met |
 | clock_chop, clock_mirror, clock_latch, clock_p2d, clock_reset, clock_reset_mismatch (project) | 1 | 1 | all | schematic | met |
+| caps1_ci_coupling (project, int1 configuration) | <= 0.0125 % | 0.0053 % | tt | extracted | met |
 
 The int1 configuration (DRC, LVS, extraction and one row a drawn cell) ends SIGNOFF PASS: DRC
-clean and LVS matched for ota1 (135 x 205 um), caps1 (312 x 464 um) and mirror1 (43 x 19 um).
-The model's noise at -4 dBFS: quantization -85.7 dBc, kT/C -84.7 to -87.1 dBc, OTA1 -84.5 to
--85.7 dBc (an estimate from .noise). A whole-modulator run of 274 cycles costs 161 to 167 time
-points a cycle and 4.7 to 4.9 Newton iterations a point, 868 to 952 s of CPU in CI, where
-twelve such runs share the machine with the other benches. That misses the architecture's
-budget of 10 min for 322 cycles (`whole-run-cpu` in `signoff/pending`; see `doc/ci-times.md`).
+clean and LVS matched for ota1 (135 x 205 um), caps1 (312 x 464 um) and mirror1 (43 x 19 um),
+and its two planted layout faults (a crossed pair, a dropped shield in caps1) are caught. The
+dsm configuration ends SIGNOFF PASS with its five planted faults caught. A whole-modulator run
+of 274 cycles costs 161 to 167 time points a cycle and 4.7 to 4.9 Newton iterations a point,
+988 to 1077 s of CPU in that CI, where ten such runs share the machine with the other benches.
+That misses the architecture's budget of 10 min for 322 cycles (`whole-run-cpu` in
+`signoff/pending`), and the CI misses its aims of 30 min on eight cores and 100 min on two
+(`ci-time`; `doc/ci-times.md`).
 
 ## Set-up
 
@@ -117,11 +120,13 @@ Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG1
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 fails stands in `signoff/pending`.
 
-    make demo    # draws the int1 layout, then runs the modulator at tt on chopped DC inputs
-                 # of +-0.5 FS and prints the sinc2 results, power and run cost
+    make demo    # draws the int1 layout, then runs the agree bench at tt: the modulator on
+                 # chopped DC inputs of +-0.5 FS beside the model, with the sinc2 results,
+                 # power and run cost
     make test    # pytest, netlist check, layout, both sign-off configurations, signoff/pending
 
-`.ci/run` installs what it uses and calls `make test`. Other targets: `make netlists`
+`.ci/run` installs what it uses, calls `make test`, and prints the wall and CPU time of
+`make test` and the CPU of each bench, sampled from /proc by `.ci/cputime.py`. Other targets: `make netlists`
 regenerates `cells/*.spice` from the schematics; `make logic` and `make flow` run the
 decimator's Icarus bench and its OpenROAD flow; `make plots` remakes the datasheet's plots from
 their own sign-off runs; `make finite-gain` redraws the finite-gain sweep; `make crossed` runs
@@ -144,11 +149,12 @@ writer against the model.
 
 ## Documents
 - `doc/datasheet.md`: the datasheet.
-- `doc/design_review.rst`: the review table (DR-1 to DR-14, R2-1, R2-2, RV-1 to RV-8), with
+- `doc/design_review.rst`: the review table (DR-1 to DR-14, R2-1, R2-2, RV-1 to RV-22), with
   the test or run for each and its latest result.
 - `doc/design-notes.md`: each design failure met, its cause and its fix, and the crossed-corner
   runs.
-- `doc/ci-times.md`: per-bench run times and the cost of a whole-modulator run.
+- `doc/ci-times.md`: the CPU of each bench in CI, the wall time on eight and on two cores,
+  and the cost of a whole-modulator run.
 - `doc/*.png`: the datasheet's plots, made by `doc/plots.py` (`make plots`) and
   `model/finite_gain.py`, and the drawn int1 cells, made by `layout/pictures.py` from the
   layout that `make layout` builds.

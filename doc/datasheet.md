@@ -129,7 +129,7 @@ The code then holds over temperature and supply. `model/tester.py` is this proce
 
 VDDA = VDDD = 1.2 V, 27 C, recommended input source, CLK 5.12 MHz, code 16, unless noted. Min
 and max are the extremes over the five corners below, typ is tt. Every figure was measured by
-the benches in one `.ci/run` in a fresh clone (commit 6b2339e, started 2026-12-21 02:10 UTC).
+the benches in one `.ci/run` in a fresh clone (commit 34644f4, started 2026-12-21 09:34 UTC).
 The source column says what was simulated: *model* is the error-and-noise model fed at that
 corner by block simulations of the transistors; *extracted* means the first integrator's core
 (ota1, caps1, mirror1) on its C-only extraction with the other cells as schematics with
@@ -149,19 +149,19 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 | signal band | | | 20 | | kHz | |
 | output rate after sinc2 by 128 | | | 40 | | kS/s | |
 | full scale (FS) | differential peak | | 0.2 | | V | |
-| peak SNDR | 20 kHz band, 3.2 kHz tone | 80.36 | 80.69 | 81.55 | dB | model |
-| SNDR | -4 dBFS | 79.39 | 80.69 | 80.92 | dB | model |
+| peak SNDR | 20 kHz band, 3.2 kHz tone | 79.96 | 81.11 | 81.11 | dB | model |
+| SNDR | -4 dBFS | 79.26 | 80.11 | 80.47 | dB | model |
 | quantization noise | -4 dBFS | | -85.7 | | dBc | model |
 | kT/C noise | -4 dBFS | -87.1 | -86.0 | -84.7 | dBc | model |
 | OTA1 noise (estimate from .noise) | -4 dBFS | -85.7 | -85.2 | -84.5 | dBc | model |
-| supply ripple spur | 50 mV at 1 kHz on VDDA, worst PSRR sample | | -109.1 | -108.5 | dBFS | model |
+| supply ripple spur | 50 mV at 1 kHz on VDDA, worst PSRR sample | | -108.6 | -106.6 | dBFS | model |
 | DC error | chopped DC of +-0.5 FS, larger of the two | 0.085 | 0.122 | 0.159 | % FS | extracted |
 | gain error, transistors | code 16 | +0.16 | +0.24 | +0.32 | % | extracted |
 | gain error after trim | 20 mismatch samples a corner | -0.026 | | +0.026 | % | model |
 | gain error before trim | 20 mismatch samples a corner | -0.026 | | +0.026 | % | model |
 | reference charge at code 0 against 16 | | -3.49 | -3.45 | -3.41 | % | extracted |
-| reference charge at code 31 against 16 | | +3.15 | +3.18 | +3.23 | % | extracted |
-| model against transistors | sinc2 means of +-0.5 FS | 0.122 | 0.147 | 0.195 | % FS | model, extracted |
+| reference charge at code 31 against 16 | | +3.15 | +3.19 | +3.23 | % | extracted |
+| model against transistors | sinc2 means of +-0.5 FS | 0.122 | 0.183 | 0.208 | % FS | model, extracted |
 | analog supply power | VDDA and IBIAS | | 0.792 | | mW | extracted |
 | OTA1 DC gain | | 61.3 | 70.3 | 72.7 | dB | extracted |
 | OTA1 unity-gain frequency | | 28.6 | 37.1 | 46.6 | MHz | extracted |
@@ -171,7 +171,7 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 | OTA2 DC gain | | 63.8 | 75.1 | 78.6 | dB | schematic |
 | OTA2 loop phase margin | | 72.7 | 81.7 | 90.7 | deg | schematic |
 | OTA2 CMFB phase margin | | 48.0 | 52.7 | 57.1 | deg | schematic |
-| first integrator settling | 0.05 % of a full step | 38.1 | 48.4 | 62.0 | ns | extracted |
+| first integrator settling | 0.05 % of a full step | 37.9 | 48.1 | 61.8 | ns | extracted |
 | comparator decision | 1 mV, slow_cold | | | 4.03 | ns | schematic |
 | comparator hysteresis | | | 0.046 | 0.077 | mV | schematic |
 | clock non-overlap | | 2.19 | 2.73 | | ns | schematic |
@@ -215,10 +215,17 @@ hold slack at the worst of the slow and fast corners, with no routing violation,
 Icarus testbench agrees with the Python reference bit for bit and shows no unknown output after
 reset. The flow's own `make lvs` fails as installed and was not run.
 
+At both corners the worst hold path runs from bit 12 of the first integrator
+(`sum1[12]$_DFF_PN0_/Q`) through its adder back to the same register's D input, with 0.512 ns
+of hold slack at the slow corner and 0.094 ns at the fast corner. The routed logic has no max
+slew, max capacitance or max fanout violation at either corner. These figures come from the
+routed logic of one `flow` run (`signoff sim signoff/dsm.toml flow`, 2026-12-21).
+
 ## Open items
 
 - OTA1 misses two design targets that no specification row binds: A0 at the ends of the swing
   (59.2 dB at fast_hot against 60 dB) and its unity-gain frequency (28.6 MHz at slow_hot
   against 35 MHz); the first integrator still settles in 62 ns.
-- A whole-modulator simulation costs about 950 s of CPU for 274 cycles, over the 10 minutes
-  planned for 322 cycles.
+- A whole-modulator simulation costs about 1000 s of CPU for 274 cycles in CI, over the 10
+  minutes planned for 322 cycles, and the sign-off takes 38 to 50 min on this 8-core machine
+  against an aim of 30.
