@@ -304,8 +304,12 @@ measured by the bench named, at the corner named.
   run twenty whole runs without a restart. Rejected: the larger steps reach the DAC's
   cascade. (2) trtol 20: 21,443 iterations, but one run left the loop (y1 peak 1.11 FS
   against 0.61 FS). Rejected. (3) trtol 30: 20,444 iterations, the same bits, but y1 off by
-  1.9 mV. Rejected. No setting of the integration gives the fifth that is missing, so
-  `whole-run-cpu` stays open until clkgen is made leaner.
+  1.9 mV. Rejected. (4) trtol 14 with flat clock corners also at 7.3, 9.3, 11.3 and 13.3 ns
+  after each CLK fall, across P2's and P2D's rise where the two runs stalled: 26,060
+  iterations on the 40-cycle run (16 % fewer than at trtol 7, 8 % more than trtol 14 alone).
+  Not taken: it would need every corner's whole runs to show that the stall is gone, and it
+  still leaves the budget missed. No setting of the integration gives the fifth that is
+  missing, so `whole-run-cpu` stays open until clkgen is made leaner.
 - **What:** is a whole run dearer when more simulators run than there are cores? **Measured:**
   20-cycle runs at tt, two of them pinned one to a core against six on the same two cores,
   same host and moment: 77.6 s and 75.0 s of CPU a run alone (two batches), 73.0 s shared. The
