@@ -3,13 +3,13 @@ Design review table
 
 The plan of ``dsm`` was reviewed before any circuit was drawn (DR-1 to DR-14), a second
 review added two cases (R2-1, R2-2), and the first transistor cut was reviewed as a whole
-(RV-1 to RV-8). Each row gives the failing case, its severity, the fix, and the test or run
+(RV-1 to RV-8), and the built specification was reviewed again (RV-9 to RV-22). Each row gives the failing case, its severity, the fix, and the test or run
 that covers it with its latest result. Severity is *high* where the case breaks a locked row
 or the loop, *medium* where it eats a budget or makes a figure untrustworthy, and *low* where
 it costs margin only.
 
 Unless a row says otherwise, the latest result comes from the CI run named in the README
-(``make test`` in a fresh clone of 6b2339e, 2026-12-21 02:10 UTC) at the five corners, on the extracted
+(``make test`` in a fresh clone of 34644f4, 2026-12-21 09:34 UTC, six cores) at the five corners, on the extracted
 int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
 wire loads.
 
@@ -35,7 +35,7 @@ wire loads.
      - high
      - ``mirror1`` swaps Ci_a and Ci_b between the halves; each MIM keeps its top plate on a
        virtual ground.
-     - ``int1_flip`` (row ``int1_flip_symmetry``, extracted): 0.044 % worst (fast_cold), met; pole 0.9997 and 1.0001 at tt on the schematic
+     - the model bench's two int1 pole runs (row ``int1_flip_symmetry``, extracted): 0.045 % worst (fast_cold), met
    * - DR-3
      - Comparator and OTA offsets land in the high-pass domain and eat the quantizer's range.
      - medium
@@ -62,7 +62,7 @@ wire loads.
      - RST_N low with CLK running; Ci cleared; comparator reset to v = -1; defined start
        (.ic) of the CMFB, output and virtual-ground nodes; the single full 255-tap sinc2
        output is used.
-     - ``dsm_tt`` and ``agree`` print the output CMs at the window start; pytest checks the
+     - ``agree`` prints the output CMs at the window start; pytest checks the
        sinc2 window: y1 and y2 CMs 0.257 to 0.264 V and 0.270 to 0.275 V at the window start over the five corners; the sinc2 window test passes
    * - DR-7
      - Settling judged against an ideal or a P2-end final value either never enters the band
@@ -70,7 +70,7 @@ wire loads.
      - high
      - Final value from the same run with P2 held 2 us (CLK stopped low); settle_ns is the
        last exit from the band; error at 85 ns printed.
-     - ``int1_settle`` (row ``int1_settling``, extracted): 62.1 ns worst (fast_hot), met; 47.0 and 47.1 ns at tt with 3 and 6 reset cycles (RV-8 check)
+     - ``int1_settle`` (row ``int1_settling``, extracted): 61.8 ns worst (fast_hot), met
    * - DR-8
      - int2 loaded int1 during P2, but samples y1 in P1.
      - medium
@@ -85,7 +85,7 @@ wire loads.
      - OTA1 noise at -88 dBc needed 0.9 mW, over budget.
      - medium
      - Noise budget -86 dBc with Cc about 5 pF, OTA1 <= 0.7 mW, total <= 0.95 mW.
-     - ``dsm_tt`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: OTA1 0.68 mW, OTA2 0.18 mW, comparator 4 uW, clkgen 21 uW (VDDD) at tt; the whole modulator 0.792 mW at tt (VDDA and IBIAS), met
+     - ``agree`` analog power; block power from ``ota1_ac``, ``ota2_ac``, ``comp``: OTA1 0.68 mW, OTA2 0.18 mW, comparator 4 uW, clkgen 21 uW (VDDD) at tt; the whole modulator 0.792 mW at tt (VDDA and IBIAS), met
    * - DR-11
      - P2 transfer switches with R_on Cs1 = 7 ns put a pole near beta fu.
      - medium
@@ -101,12 +101,12 @@ wire loads.
        cores.
      - medium
      - C-only extraction, whole run budget of 10 min CPU, per-bench times recorded.
-     - ``doc/ci-times.md``: about 46 min for the CI run on 8 cores, over the 30 min aim; see the CI-time table
+     - ``doc/ci-times.md``: 38 to 50 min on this 8-core machine, over the 30 min aim; see RV-22
    * - DR-14
      - Power read as a negative current, or a ripple row taken without mismatch.
      - low
      - Power = -mean(i(VDDA)) VDDA + IBIAS power; ripple row on the worst PSRR sample.
-     - ``dsm_tt`` (row ``analog_power``): 0.792 mW at tt, met; ``model`` (stretch row
+     - ``agree`` (row ``analog_power``): 0.792 mW at tt, met; ``model`` (stretch row
        ``ripple_spur``) with the worst of 30 PSRR samples at each corner: -108.5 dBFS worst,
        met
    * - R2-1
@@ -123,20 +123,20 @@ wire loads.
      - dc_error_pct_fs is the larger absolute error of the two inputs.
      - pytest case with a planted -20 % gain error reads 10 %; ``wholerun.py`` uses the same
        function, and ``mean_diff_pct_fs`` takes the larger absolute difference of the two
-       inputs (0.195 % FS worst, met)
+       inputs (0.208 % FS worst, met)
    * - RV-1
      - The whole transistor run took about an hour and stopped with 'timestep too small'.
      - high
      - Lean clkgen and comp, a defined start, one numerical setting; the cause of the
        collapse found in the circuit.
-     - ``dsm_tt`` and ``agree`` print CPU seconds, time points a cycle and attempts. The collapse is numerical (a failed Newton step retried from its iterate, which the PSP models turn into NaN); clock breakpoints across the clkgen and comparator cascades and a restart of a stalled run let every corner finish. The CPU budget is still missed: 2.4 to 2.6 s a cycle against 1.86 (open, signoff/pending, whole-run-cpu)
+     - ``agree`` prints CPU seconds, time points a cycle and attempts. The collapse is numerical (a failed Newton step retried from its iterate, which the PSP models turn into NaN); clock breakpoints across the clkgen and comparator cascades and a restart of a stalled run let every corner finish. The CPU budget is still missed: 3.8 s a cycle on a core of its own against 1.86 (open, signoff/pending, whole-run-cpu)
    * - RV-2
      - Ideal input sources hide the 24 kohm sampled load of each pin.
      - medium
      - Input from 100 ohm and 2 pF a pin in every whole-modulator bench and int1 bench; a
        source term in the model and the tester; the datasheet gives the input's equivalent load
        and the source resistance for 0.1 % of gain drift.
-     - ``dsm_tt``, ``agree``, ``int1_settle``, ``int1_flip``, ``dac_trim`` decks; the model's
+     - ``agree``, ``int1_settle``, ``int1_pole``, ``dac_trim`` decks; the model's
        ``input_gain`` (0.9959 at tt) and the trim bench's ``source_term``; the datasheet's
        section on the analog input
    * - RV-3
@@ -150,13 +150,13 @@ wire loads.
      - medium
      - int1 benches take their phases from the real clkgen behind a 50 ohm CLK source; IBIAS
        from a current source with 1 Mohm; comp bench at 0.20 V.
-     - ``int1_settle``, ``int1_flip``, ``dac_trim``, ``comp`` decks
+     - ``int1_settle``, ``int1_pole``, ``dac_trim``, ``comp`` decks
    * - RV-5
      - Virtual-ground and output-side mirror switches opened together, so the output switch's
        charge reached Ci in proportion to y.
      - medium
      - MIRAE/MIRBE open the virtual-ground side first.
-     - ``int1_flip`` pole and ``clkgen`` row ``clock_mirror_early``: early phase leads by 0.45 ns or more, break 0.29 ns or more after P1 falls; pole 0.9997 / 1.0001 at tt
+     - the int1 pole runs and ``clkgen`` row ``clock_mirror_early``: early phase leads by 0.45 ns or more, break 0.29 ns or more after P1 falls; pole 0.9997 / 1.0001 at tt
    * - RV-6
      - clkgen's reset release raced the CHOP flop's master by about 140 ps.
      - medium
@@ -175,4 +175,91 @@ wire loads.
        the start.
      - medium
      - Defined start (uic with .ic) and reset cycles; figure rerun with twice the reset.
-     - int1 benches start from uic with initial conditions and 3 reset cycles; int1_settle gives 47.0 ns with 3 and 47.1 ns with 6 reset cycles (one run each, outside CI)
+     - int1 benches start from uic with initial conditions; int1_settle gave 47.0 ns with 3 and 47.1 ns with 6 reset cycles at tt, and now runs one reset cycle, whose figures moved by less than a tenth of each row's margin at every corner (design notes, int1 benches)
+   * - RV-9
+     - The model and the tester multiply the gain by a source term that the transistors do
+       not show with the pin table's source, and Cref1 was centred on it.
+     - high
+     - An int1 gain bench on the transistors; the model's gain built from measured terms.
+     - open (signoff/pending, review-RV-9)
+   * - RV-10
+     - The trim row cannot see the transistors' own gain at code 16.
+     - medium
+     - Model gain checked against the transistors' input-to-DAC transfer; trim code histogram.
+     - open (signoff/pending, review-RV-10)
+   * - RV-11
+     - P2D falls before P2, so the DAC's bottom-plate switches open before the top plate.
+     - medium
+     - P2D falls 0.3 ns or more after P2 and 0.5 ns or more before the next P1 phases.
+     - open (signoff/pending, review-RV-11)
+   * - RV-12
+     - front1's unselected trim plates float in every phase.
+     - medium
+     - Each unselected plate tied to a defined level.
+     - open (signoff/pending, review-RV-12)
+   * - RV-13
+     - front1's wire loads omit the couplings that set the gain.
+     - medium
+     - Couplings estimated as marked capacitors before Cref1 is recentred.
+     - open (signoff/pending, review-RV-13)
+   * - RV-14
+     - OTA1 noise referred to the input with a factor of 1.
+     - medium
+     - The charge count (Cs1 + Cref1 + Ctrim + Cp)/Cs1, or a measured factor.
+     - open (signoff/pending, review-RV-14)
+   * - RV-15
+     - ``ripple_spur`` cannot fail: the model has no in-band supply path.
+     - medium
+     - A transistor measurement of the in-band supply paths feeds the model.
+     - open (signoff/pending, review-RV-15)
+   * - RV-16
+     - The finite-gain sweep reads a crossing at OSR 64 that one tone set gives.
+     - medium
+     - The loop's own k1 and k2, several tones, OSR 128 and 64.
+     - open (signoff/pending, review-RV-16)
+   * - RV-17
+     - Worst-of reducers and readers untested with unequal or garbled inputs; a model test
+       skipped without the kit.
+     - medium
+     - Tests in both orders and on garbled input; the kit path from PDK_ROOT.
+     - partly: the capacitor test takes PDK_ROOT and fails without the kit (pytest); the
+       reducer and reader tests are open (signoff/pending, review-RV-17)
+   * - RV-18
+     - ``make layout`` and ``make extracted`` succeeded after a failed step, and the flow
+       accepted electrical violations and an infinite slack.
+     - medium
+     - Magic's script runs inside catch and exits 1 on an error; old GDS and their extracted
+       netlists are removed first; each merged netlist is its own target; the flow prints
+       ``electrical_violations`` and rejects a slack that is not finite.
+     - ``tests/test_build.py``: a planted Tcl error and a garbled extracted netlist each fail
+       make and leave no output, the clean copy passes; row ``logic_electrical_violations``
+       (0 at both corners, met); flow tests on reports of known answer in ``tests/test_logic.py``
+   * - RV-19
+     - The datasheet gives no usable input range, overload recovery or pin drive.
+     - medium
+     - Model and transistor runs for the input range and recovery; pin drive in the datasheet.
+     - open (signoff/pending, review-RV-19)
+   * - RV-20
+     - The CM loop margin assumes equal and opposite CMFB pair gains.
+     - low
+     - One double-injection check of each CM loop.
+     - open (signoff/pending, review-RV-20)
+   * - RV-21
+     - No planted layout slip that LVS cannot see.
+     - low
+     - The planted fault ``caps1_shield_dropped`` leaves out the shield between CAT and SBP in
+       caps1; the row ``caps1_ci_coupling`` holds the difference of the two Ci's couplings to
+       any one net to 0.0125 %.
+     - int1 configuration, row ``caps1_ci_coupling`` at tt: 0.0053 % clean, 0.33 % with the slip
+       (fault caught), DRC and LVS clean under the slip, SIGNOFF PASS
+   * - RV-22
+     - CI cost about 14,000 s of CPU, 35 to 55 min on 8 cores and 7114 s on 2.
+     - high
+     - ``dc_conversion`` and ``analog_power`` read ``agree`` at tt, ``dsm_tt`` left the
+       sign-off; the circuit faults aim at tt-only rows; agree's model half runs only the block
+       runs its DC means need; the four int1 benches shortened; whole runs at trtol 14; no bench
+       runs more simulators at once than the machine's cores (oversubscription measured: no
+       CPU cost).
+     - ``.ci/run`` prints its CPU and wall time and each bench's CPU; ``doc/ci-times.md``: 16,560 s of CPU
+       (10,300 s of it the ten whole runs), 50 min on six cores, TWO_CORE_MIN on two; both aims
+       missed (open, signoff/pending, ci-time)

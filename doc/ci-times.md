@@ -1,8 +1,56 @@
 # CI times
 
-Whole-modulator runs made outside CI are named as such; the bench times come from the CI run
-named below. A later machine may have only two cores. A two-core run was not tried: the CPU
-seconds of the CI run below come to about 17,000, so it would take well over two hours there.
+The sign-off's cost is set by its ten whole-modulator runs (`agree`, two inputs at five
+corners), which take about two thirds of the CPU. This page gives the wall and CPU time of the
+CI runs of this design, the CPU of each bench, and the cost of a whole run. `.ci/run` prints
+the wall and CPU time of `make test` and the CPU of each bench, which `.ci/cputime.py` samples
+from /proc once a second (each process's last second is not counted, so short runs read a
+little low). Every run below was made on this 8-core machine, in a fresh clone with an empty
+HOME.
+
+## CI runs
+
+| commit | cores | wall time of `.ci/run` | CPU of `make test` | dsm rows | dsm faults | verdict |
+|---|---|---|---|---|---|---|
+| 6b2339e (before the changes below) | 8 | 3116 s (52 min) | about 17,000 s (estimated from its benches) | 2354 s | 698 s | SIGNOFF PASS |
+| c5df8d4 (whole runs at trtol 14) | 8 | 2282 s (38 min) | 16,594 s | 2081 s | 139 s | SIGNOFF PASS |
+| 34644f4 | 6 (`taskset -c 2-7`), beside the two-core run | 3000 s (50 min) | 17,100 s | 2792 s | 142 s | SIGNOFF PASS |
+| 34644f4 | 2 (`taskset -c 0,1`), beside the six-core run for its first 50 min | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_ROWS | TWO_CORE_FAULTS | TWO_CORE_VERDICT |
+
+Neither aim is met: 30 min on eight cores and 100 min on two (`ci-time` in `signoff/pending`).
+On eight cores the dsm rows start the ten whole runs about seven minutes in, and these then
+run side by side for 20 to 30 minutes; on two cores the CI is bound by its CPU, about
+16,500 s on this machine, so it takes about as long as half of that.
+
+## CPU by bench
+
+From the six-core CI run of 34644f4, summed over every corner and sample.
+
+| bench | runs | CPU |
+|---|---|---|
+| agree | 5 corners, two whole runs and the model half each | 10,679 s |
+| model | 5 corners, 70 block runs each | 1605 s |
+| comp | 30 mismatch samples at tt | 1415 s |
+| dac_trim | 5 corners, four transients each | 575 s |
+| flow | once, two cores | 500 s |
+| clkgen | 5 corners and 10 mismatch samples | 435 s |
+| trim | 5 corners, 20 samples each | 370 s |
+| fault ci2_half | model at tt | 328 s |
+| int1_settle | 5 corners | 230 s |
+| fault dac_swapped | dac_trim at tt, with the copy's build | 122 s |
+| ota2_ac, ota1_ac | 5 corners each | 105 s, 95 s |
+| int1 configuration | DRC, LVS, extraction, its rows and faults | 65 s |
+| ota_offset, ota1_psrr | 30 mismatch samples at tt each | 20 s, 12 s |
+| other (cells, logic, the logic fault) | | 9 s |
+| total | | 16,561 s |
+
+The whole runs alone take 10,300 s of it; the model half of `agree` took 37 to 61 s a corner,
+down from 206 to 233 s in the CI run of c5df8d4. The changes that cut the rest, against the
+CI run of 6b2339e: `dsm_tt` and its two whole runs left the sign-off (the locked rows read
+`agree` at tt); the planted Ci2 and DAC faults each run their bench once, at tt; `agree`'s
+model half runs only the block runs its DC means need; the int1 benches are shorter
+(`doc/design-notes.md`); and no deck runs twice at a corner (int1_flip, dac_sign and the corner
+runs of comp and switch_window went into the model bench and dac_trim).
 
 ## Whole-modulator runs
 
@@ -12,51 +60,31 @@ seconds of the CI run below come to about 17,000, so it would take well over two
 | lean clkgen, first-cut comp, gear reltol 1e-4, tt (outside CI) | 40 | 492 | 28 % | 5.1 | 10.7 s a cycle |
 | same, trap reltol 1e-3, tt (outside CI) | 40 | 119 | 21 % | 5.9 | 2.4 s a cycle |
 | lean clkgen and comp, trap reltol 1e-3, slow_cold, +0.5 FS (outside CI) | 274 | 129 | 20 % | 5.7 | 1232 s (20.5 min) |
-| lean clkgen and comp, trap xmu 0.4, tt, in CI | 274 | - | - | - | stopped by the bench limit (then 25 min) after more than 16 min of CPU |
 | merged parallel devices in the drawn cells, tt (outside CI) | 40 | 121 | 20 % | 4.4 a try | 92 s (160 s with every finger) |
-| merged, clock breakpoints after each edge, tt, idle machine (outside CI) | 262 | 156 | 17 % | 5.0 | 666 s |
-| the same at the five corners, ten runs side by side (outside CI) | 274 | 152 to 158 | 17 to 19 % | 4.8 to 5.0 | 631 to 685 s |
+| merged, clock breakpoints after each edge, tt, idle machine, measured before this change (outside CI) | 262 | 156 | 17 % | 5.0 | 666 s |
+| the same at the five corners, ten runs side by side, measured before this change (outside CI) | 274 | 152 to 158 | 17 to 19 % | 4.8 to 5.0 | 631 to 685 s |
 | chgtol 1e-13, tt (outside CI, rejected: y2 moved 2.5 mV) | 40 | 110 | 9 % | 5.0 | 27 % fewer iterations |
 | chgtol 3e-14, tt (outside CI) | 40 | 133 | 14 % | 5.2 | 9 % fewer iterations |
-| in CI of 7585d55 and of 6b2339e (the same figures), twelve runs beside every other bench | 274 | 161 to 167 | 16 % | 4.7 to 4.9 | 868 to 952 s |
+| in the CIs of 7585d55 and 6b2339e, twelve runs beside every other bench | 274 | 161 to 167 | 16 % | 4.7 to 4.9 | 868 to 952 s |
+| trtol 14, tt, beside other work (outside CI) | 274 | 128 | 12 % | 4.9 | 830 s (1049 s at trtol 7 beside it) |
+| trtol 14 in the CI of c5df8d4 (rejected: two stalls in a row at slow_hot) | 274 | 127 to 132 | 11 to 12 % | 4.7 to 5.0 | 721 to 816 s |
+| trtol 7 in the six-core CI of 34644f4, ten runs beside every other bench | 274 | 161 to 167 | 15 to 18 % | 4.7 to 4.9 | 988 to 1077 s |
+| trtol 7, tt, +0.5 FS, on a core of its own (outside CI) | 274 | 165 | 16 % | 4.85 | 1051 s (3.8 s a cycle) |
 
 The budget is 10 min of CPU for a 322-cycle run at every corner, 1.86 s a cycle. The runs
-take 2.4 to 2.6 s a cycle, so the budget is missed by about a third (`whole-run-cpu` in
-`signoff/pending`). A run that ngspice stalls is run again from the start (benches/wholerun.py),
-which adds up to one more run's CPU at that corner.
+take 3.8 s a cycle on a core of their own and 3.6 to 3.9 s a cycle in CI, so the
+budget is missed (`whole-run-cpu` in `signoff/pending`). `doc/design-notes.md` gives the
+profile of a run: 80 % of its time points are set by clkgen's own edges.
 
-## Bench times in the CI run
+## Short int1 benches (outside CI)
 
-The figures below are wall times from one `.ci/run` in a fresh clone with an empty HOME,
-started 2026-12-21 00:57 UTC on commit 7585d55 on this 8-core machine. The sign-off command runs
-the benches side by side, so a bench's wall time includes its share of the load.
+One run of each version at each of the five corners on 2026-12-21, two ngspice at a time beside
+other work. The CPU is that of the ngspice process, and it moves by up to about 20 % with the
+load. dac_sign has since been folded into dac_trim.
 
-| bench | runs | wall time of one run |
+| bench | CPU a corner, long | CPU a corner, short |
 |---|---|---|
-| switch_window, ota1_ac, ota2_ac | 5 corners each | 21 to 110 s |
-| ota1_psrr, ota_offset | 30 samples each | 1 s |
-| clkgen | 5 corners, 10 samples | 17 to 32 s |
-| comp | 5 corners, 30 samples | 13 to 71 s |
-| int1_settle, int1_flip | 5 corners each | 232 to 386 s |
-| dac_trim, dac_sign | 5 corners each | 144 to 231 s, 88 to 101 s |
-| trim | 5 corners, 20 samples | 3 to 7 s |
-| model | 5 corners | 269 to 281 s (345 to 373 s of CPU, 60 mismatch runs of about 1 s among them) |
-| logic | once | 2 s |
-| flow | once, two cores | 588 s |
-| dsm_tt, agree | 1 and 5 corners, two 274-cycle runs each (agree also runs its model half), all side by side | 1780 to 1874 s (868 to 952 s of CPU a run, no run restarted) |
-
-| phase of `.ci/run` | wall time |
-|---|---|
-| pip, pytest, netlist check, layout and extraction, int1 configuration | about 1 min |
-| dsm sign-off, every row (`spec`) | 2603 s (2354 s in the CI of 6b2339e) |
-| dsm planted faults (`faults`: five, run side by side, each at two runs at a time) | 622 s (698 s) |
-| whole `.ci/run` | 3286 s, 55 min (3116 s, 52 min) |
-
-The whole CI takes 52 to 55 minutes, nearly twice the architecture's 30 minute aim (`ci-time` in
-`signoff/pending`). The aim is out of reach while a whole-modulator run costs what it does:
-the twelve runs alone need about 11,000 s of CPU under load, and the model, the agree bench's
-model halves, the trim samples, the flow and the block benches add about 6,000 s, so even a
-perfect packing onto eight cores takes 35 minutes before the faults. The faults then rerun
-their rows at every corner, two runs at a time. In the CI of ea72301 the planted Ci2 fault,
-which reruns the model bench five times, held the fault phase at 1026 s (61 min in all); with
-the model's two int1 pole runs side by side it took 622 s.
+| int1_settle | 155 to 196 s | 35 to 59 s |
+| int1_flip | 195 to 240 s | 148 to 172 s |
+| dac_trim | 128 to 151 s | 64 to 90 s |
+| dac_sign | 89 to 100 s | 41 to 58 s |

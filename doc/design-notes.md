@@ -308,8 +308,10 @@ measured by the bench named, at the corner named.
   after each CLK fall, across P2's and P2D's rise where the two runs stalled: 26,060
   iterations on the 40-cycle run (16 % fewer than at trtol 7, 8 % more than trtol 14 alone).
   Not taken: it would need every corner's whole runs to show that the stall is gone, and it
-  still leaves the budget missed. No setting of the integration gives the fifth that is
-  missing, so `whole-run-cpu` stays open until clkgen is made leaner.
+  still leaves the budget missed. On this machine a 274-cycle run at trtol 7 costs 1051 s of
+  CPU on a core of its own (3.8 s a cycle, against the budget's 1.86 s), so about half is
+  missing, far more than any setting of the integration gives; `whole-run-cpu` stays open
+  until clkgen is made leaner.
 - **What:** is a whole run dearer when more simulators run than there are cores? **Measured:**
   20-cycle runs at tt, two of them pinned one to a core against six on the same two cores,
   same host and moment: 77.6 s and 75.0 s of CPU a run alone (two batches), 73.0 s shared. The
