@@ -261,5 +261,5 @@ wire loads.
        runs more simulators at once than the machine's cores (oversubscription measured: no
        CPU cost).
      - ``.ci/run`` prints its CPU and wall time and each bench's CPU; ``doc/ci-times.md``: 16,560 s of CPU
-       (10,300 s of it the ten whole runs), 50 min on six cores, TWO_CORE_MIN on two; both aims
+       (10,300 s of it the ten whole runs), 50 min on six cores, 145 min on two; both aims
        missed (open, signoff/pending, ci-time)

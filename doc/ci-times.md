@@ -15,9 +15,11 @@ HOME.
 | 6b2339e (before the changes below) | 8 | 3116 s (52 min) | about 17,000 s (estimated from its benches) | 2354 s | 698 s | SIGNOFF PASS |
 | c5df8d4 (whole runs at trtol 14) | 8 | 2282 s (38 min) | 16,594 s | 2081 s | 139 s | SIGNOFF PASS |
 | 34644f4 | 6 (`taskset -c 2-7`), beside the two-core run | 3000 s (50 min) | 17,100 s | 2792 s | 142 s | SIGNOFF PASS |
-| 34644f4 | 2 (`taskset -c 0,1`), beside the six-core run for its first 50 min | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_ROWS | TWO_CORE_FAULTS | TWO_CORE_VERDICT |
+| 34644f4 | 2 (`taskset -c 0,1`), beside the six-core run for its first 50 min | 8677 s (145 min) | 17,079 s | 8330 s | 261 s | SIGNOFF PASS |
 
 Neither aim is met: 30 min on eight cores and 100 min on two (`ci-time` in `signoff/pending`).
+The two-core run took 145 min, past the 120-minute limit at which a submission lands, so a
+two-core host of this speed cannot land the project until its CPU falls.
 On eight cores the dsm rows start the ten whole runs about seven minutes in, and these then
 run side by side for 20 to 30 minutes; on two cores the CI is bound by its CPU, about
 16,500 s on this machine, so it takes about as long as half of that.
