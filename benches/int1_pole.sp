@@ -5,7 +5,7 @@ int1 pole run, one preset
 .csparam tclk={tclk} nrst={nrst}
 .include $ROOT/benches/int1_drive.inc
 
-.include $ROOT/benches/int1_flip.inc
+.include $ROOT/benches/int1_pole.inc
 
 .control
 * y1 at the end of cycles A to A+5

@@ -126,8 +126,8 @@ def start_model(folder):
 
 
 def model_half(folder):
-    """The block runs that the DC means need, then the model's two chopped-DC means, written
-    to folder/means.txt."""
+    """The block runs of model.blocks.DC_BENCHES, then the model's two chopped-DC means,
+    written to folder/means.txt."""
     from model.blocks import BlockRunError, dc_params
     from model.loop import chopped_dc
     folder = Path(folder)

@@ -41,7 +41,7 @@ MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerC
 DC_BENCHES = {name: BENCHES[name] for name in ("ota1_ac", "ota2_ac", "ota1_noise")}
 DC_BENCHES["ota_offset"] = SAMPLED["ota_offset"]
 
-# The two int1 pole runs, presets +1 and -1 of benches/int1_flip.inc, side by side.
+# The two int1 pole runs, presets +1 and -1 of benches/int1_pole.inc, side by side.
 DECKS = {"int1_pole_pos": ("int1_pole", "xs=1"), "int1_pole_neg": ("int1_pole", "xs=-1")}
 PARALLEL = 3
 BOLTZMANN = 1.380649e-23

@@ -221,6 +221,12 @@ def test_flip_asymmetry_from_the_pole_runs():
     assert flip_asym_pct(0.9998, 0.9998) == 0.0
 
 
+def flat_noise():
+    """A white 9 nV/sqrt(Hz) OTA noise with a one-pole gain of 37 MHz."""
+    f = np.logspace(3, 9, 121)
+    return f, np.full(f.size, 9e-9), 37e6 / f
+
+
 def block_figures():
     pos, neg = pole_runs(0.9997, 0.9998)
     ota = {"dc_gain_db": 70.0, "a0_lo_db": 69.0, "a0_hi_db": 69.0, "gbw_mhz": 37.0,
@@ -242,8 +248,7 @@ def block_caps(ci2=2e-12):
 
 
 def test_loop_params_follow_the_capacitors():
-    f = np.logspace(3, 9, 121)
-    noise = (f, np.full(f.size, 9e-9), 37e6 / f)
+    noise = flat_noise()
     good = loop_params(block_figures(), block_caps(), noise, 27.0)
     half = loop_params(block_figures(), block_caps(ci2=1e-12), noise, 27.0)
     assert good.a2 == pytest.approx(0.25) and half.a2 == pytest.approx(0.5)
@@ -272,8 +277,7 @@ def dc_figures():
 
 
 def test_dc_params_take_the_nominal_offsets_and_drop_the_other_terms():
-    f = np.logspace(3, 9, 121)
-    noise = (f, np.full(f.size, 9e-9), 37e6 / f)
+    noise = flat_noise()
     full = loop_params(block_figures(), block_caps(), noise, 27.0)
     dc = loop_params(dc_figures(), block_caps(), noise, 27.0, dc_only=True)
     assert dc.comp_offset == 0.0 and dc.comp_hysteresis == 0.0
@@ -287,8 +291,7 @@ def test_dc_params_take_the_nominal_offsets_and_drop_the_other_terms():
 
 
 def test_dc_params_need_their_runs():
-    f = np.logspace(3, 9, 121)
-    noise = (f, np.full(f.size, 9e-9), 37e6 / f)
+    noise = flat_noise()
     figures = dc_figures()
     del figures["ota_offset"]
     with pytest.raises(KeyError):

@@ -183,8 +183,10 @@ The transistors read a gain 0.2 % to 0.4 % above the model's at code 16, so a pa
 
 ## Typical performance
 
-The plots were made by `make plots` (`doc/plots.py`) after that CI run, each from its own
-`signoff sim` run, which its caption line names together with what was simulated.
+The plots were made by `make plots` (`doc/plots.py`) after the earlier CI run of 6b2339e,
+each from its own `signoff sim` run, which its caption line names together with what was
+simulated. They were not remade for this table, so their figures can differ from it
+(peak SNDR at tt: 80.69 dB then, 81.11 dB now).
 
 ![Output spectrum](spectrum.png)
 

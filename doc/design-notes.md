@@ -421,7 +421,7 @@ measured by the bench named, at the corner named.
 - **What:** the planted Ci2 fault reruns the model bench at every corner, two corners at a
   time, and took most of the 17 min of the fault phase in CI. **Cause:** the model's int1_flip
   run is two 10-cycle transients in one deck (200 s of CPU). **Fix:** the circuit of int1_flip
-  moved into benches/int1_flip.inc; the model runs benches/int1_pole.sp twice side by side
+  moved into benches/int1_flip.inc (now int1_pole.inc); the model runs benches/int1_pole.sp twice side by side
   (presets +1 and -1) and takes the poles from the difference exactly as int1_flip does (tt:
   0.99975 and 1.0001, as int1_flip prints), three block runs at a time: 2.5 min of wall time a
   corner in place of 4.5.
@@ -445,6 +445,12 @@ measured by the bench named, at the corner named.
   flip_asym_pct from its pole runs), the int1_flip deck goes, the comp bench runs only for its
   30 mismatch samples, and dac_trim adds a v = -1 run at code 16 and prints dac_sign_ok
   (identical figures at tt: y1 steps of 99.462 mV and -99.70 mV in both benches).
+- **What:** the stretch row sndr_peak_80 read 79.96 dB at slow_hot in the CI run of 34644f4,
+  against 80.36 dB in the CI run of 6b2339e (the other corners 80.19 to 81.11 dB; tt rose from
+  80.69 to 81.11 dB). **Cause:** not traced. In between, the int1 pole runs that feed the model
+  were shortened (one reset cycle, eight cycles in place of ten), which moves the measured
+  poles, and no other model input of that corner changed. **Fix:** none yet; the row is listed
+  in `signoff/pending` (sndr-peak-80) and the locked 76 dB holds with 3.96 dB to spare.
 - **Open:** at code 16 the transistors read a gain 0.16 % to 0.32 % above 1 (CI of ea72301),
   while the model and the tester, from the extracted capacitors, the source term and A0, put it
   0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
