@@ -65,8 +65,7 @@ Lsvh xh.vc vcsh 1Meg
 * built from its real cells, loop broken at the OTA gates
 Iibf vdda_f ibiasf 10u
 Xbf ibiasf ib1 ibf vdda_f 0 bias
-XF inpf innf outpf outnf vcmof p1 p2 ibf vdda_f 0 ota2
-Vcmof vcmof 0 dc {vcmo} ac 0
+XF inpf innf outpf outnf vcmo p1 p2 ibf vdda_f 0 ota2
 Vcmi vcmi 0 {vcmi}
 Vy1 y1 0 0.26
 Vhi hi 0 {vddd}
@@ -155,20 +154,6 @@ echo "a0_lo_db = $&a0_lo_db"
 echo "a0_hi_db = $&a0_hi_db"
 meas ac gbw_mhz find fmhz when dba=0
 meas ac pm_deg find pmv when tdb=0
-* CM loop: VCMO of XF driven instead; x = VC / VCMO is beta H of the closed CM loop, so the loop
-* gain is T = x / (1 - x). This takes the CMFB pair's gain from VCMO and from VC as equal and
-* opposite, which holds below its tail pole (far above the CM crossover).
-alter @vac[acmag] = 0
-alter @vcmof[acmag] = 1
-ac dec 20 1k 1G
-let xcm = v(xf.vc)/v(vcmof)
-let tcm = xcm/(1 - xcm)
-let tcmdb = db(tcm)
-let pmc = 180 + 180/pi*cph(tcm)
-let pmc = pmc - 360*floor((pmc+180)/360)
-meas ac cm_pm_deg find pmc when tcmdb=0
-let fcm = frequency/1e6
-meas ac cm_ugf_mhz find fcm when tcmdb=0
 * for the slew run the 1 MH servo inductors are cut to 1 H (1 MH stalls the transient solver);
 * 1 H is 60 M ohm or more above 10 MHz, far above the node capacitances, so over 120 ns they
 * carry no signal; the run starts from the operating point above

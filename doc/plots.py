@@ -105,8 +105,8 @@ def plot_ota1_bode():
 
     # draw A and the loop gain of each corner
     for corner, color in zip(corners, ("C0", "C3")):
-        freq, (outp, outn, source, loop) = wrdata(runs / corner / "ota1_ac_bode.txt", 4)
-        values = figures(runs / corner / "run.log")
+        freq, (outp, outn, source, loop) = wrdata(runs / corner / "ota1_ac" / "ota1_ac_bode.txt", 4)
+        values = figures(runs / corner / "command.log")
         amp = (outp - outn) / source
         gain.semilogx(freq, 20 * np.log10(np.abs(amp)), color=color,
                       label=f"A, {corner}: A0 {values['dc_gain_db']:.1f} dB, "

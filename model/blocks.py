@@ -57,8 +57,9 @@ class BlockRunError(RuntimeError):
     """A block run that failed or left a figure out."""
 
 
-def run_deck(bench, header, netlist):
-    """Header and netlist of this corner, then the bench deck with $ROOT filled in."""
+def run_deck(bench, header, netlist, includes=()):
+    """Header and netlist of this corner, any further netlists, then the bench deck with
+    $ROOT filled in."""
     deck, preset = DECKS.get(bench, (bench, None))
     text = (ROOT / "benches" / f"{deck}.sp").read_text().replace("$ROOT", str(ROOT))
     if preset is not None:
@@ -66,7 +67,8 @@ def run_deck(bench, header, netlist):
             raise BlockRunError(f"{deck}.sp: no 'xs=1' parameter to preset")
         text = text.replace("xs=1\n", f"{preset}\n", 1)
     title, body = text.split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    extra = [f".include {path}" for path in includes]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *extra, body])
 
 
 def read_figures(log, names):
@@ -128,9 +130,10 @@ def mismatch_header(header, seed, path):
 
 
 def run_blocks(run_dir, header, netlist, benches=BENCHES, parallel=PARALLEL, log=print,
-               sampled=SAMPLED, samples=SAMPLES):
+               sampled=SAMPLED, samples=SAMPLES, includes=()):
     """Every block run in its own folder under run_dir, at most `parallel` at once and no more
     than the cores, then the sampled benches once for each seed (runs named BENCH_sN).
+    includes are further netlists that every run reads after the cells.
 
     Returns ({run: {figure: value}}, {run: CPU seconds})."""
     run_dir = Path(run_dir)
@@ -150,7 +153,7 @@ def run_blocks(run_dir, header, netlist, benches=BENCHES, parallel=PARALLEL, log
         folder = run_dir / bench
         folder.mkdir(parents=True, exist_ok=True)
         deck, deck_header = decks[bench]
-        (folder / "run.sp").write_text(run_deck(deck, deck_header, netlist))
+        (folder / "run.sp").write_text(run_deck(deck, deck_header, netlist, includes))
         out = open(folder / "run.log", "w")
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT)
