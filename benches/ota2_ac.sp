@@ -117,7 +117,9 @@ Lsvs xs.vc vcss 1Meg
 * 1e11 ohm from every node to ground (ngspice rshunt): without it the .op can fail at single
 * corners and fall back silently to a transient op with wrong values; 100 G ohm is idle at every
 * measured frequency and 1 % of the DC-only loop's 1 G ohm
-.options rshunt=1e11
+* noopiter: at tt, with the CMFB amplifier at 3.5 units, the plain first iteration and both
+* gmin steppings failed and only source stepping converged (50 s); gmin stepping first converges.
+.options rshunt=1e11 noopiter
 * starting guesses for the operating point (outputs at their targets, VC at VCMO)
 .nodeset v(outpa)=0.26 v(outna)=0.26 v(xa.vc)=0.26 v(outpl)=0.16 v(outnl)=0.36 v(xl.vc)=0.26
 .nodeset v(outph)=0.36 v(outnh)=0.16 v(xh.vc)=0.26 v(outpf)=0.26 v(outnf)=0.26 v(xf.vc)=0.26

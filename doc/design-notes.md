@@ -68,13 +68,14 @@ measured by the bench named, at the corner named.
   control node VC is inside the cell (and inside its extraction). **Fix:** ota1_ac and ota2_ac
   drive VCMO with the AC source in the charge-transfer instance and read x = VC / VCMO, the
   closed CM loop's beta H, so the loop gain is x / (1 - x). This takes the CMFB pair's gains
-  from VCMO and from VC as equal and opposite. Checked once against a true break at the MC1
-  gate in a scratch copy of the cell: 77.1 against 77.2 deg (OTA1, tt) and 45.4 against
-  45.6 deg (OTA2, fast_hot), so the method reads low by a fraction of a degree.
+  from VCMO and from VC as equal and opposite. It was checked once against a voltage
+  injection at the MC1 gate in a scratch copy of the cell (77.1 against 77.2 deg for OTA1 at
+  tt, 45.4 against 45.6 deg for OTA2 at fast_hot). Both readings were later found about 5 deg
+  high and replaced by double injection (the CM loop note below).
 - **What:** OTA2's CM loop had 45.2 deg at fast_hot (bar 45) once its bench loads were int2's
   real cells, and its output CM reached 10.7 mV off VCMO in one of 30 mismatch samples (bound
   10 mV). **Cause:** a 5u/0.5u CMFB pair with 33 fF sense capacitors. **Fix:** pair 10u/1u,
-  sense capacitors 8.1 um square (about 0.1 pF): 48.0 deg and 9.0 mV.
+  sense capacitors 8.1 um square (about 0.1 pF): 48.0 deg by the x / (1 - x) reading, and 9.0 mV.
 - **What:** OTA1's output CM reached 10.01 mV in one of 30 samples, and 11.3 mV with the CMFB
   pair at 20u/1u. **Cause:** the CM error under mismatch is set by the current the CMFB must
   make up divided by the pair's gm, not by the pair's own offset (the longer pair lost gm).
@@ -90,6 +91,25 @@ measured by the bench named, at the corner named.
   iteration and gmin stepping, and ngspice's transient fallback left the bench's CM servo
   unsettled. **Fix:** `noopiter` (gmin stepping first): 1.15 to 2.75 mV at the five corners, no
   fallback (`signoff sim` of a79094c).
+
+- **What:** OTA2's CM loop had 43.1 deg at fast_hot and 44.9 deg at fast_cold (bar 45) by
+  double injection at MC1's gate in int2's charge-transfer phase, where ota2_ac had printed
+  48.0 deg; a 5 mV step on VCMO overshot the output CM by 24.5 % at fast_hot (scratch run
+  without a break, VC held through 100 Mohm). **Cause:** in the bench, the x / (1 - x) reading
+  and a voltage injection alone both take VC as a node of low impedance against its load; VC
+  is held only by the sense capacitors and MC1's gate loads it (Ti 5 to 7 at the crossover),
+  so both read about 5 deg high. In the circuit, the pole at VCMG, where a 4.375u/4u diode at
+  0.875 units drove the two 17.5u/4u M4 gates, sat at 4.0 MHz at fast_hot and added 40 deg of
+  lag at the 3.5 MHz crossover. **Fix:** ota1_ac and ota2_ac read the CM loop by double
+  injection at MC1's gate in a copy of the cell that `benches/ota_ac.py` makes from the
+  corner's netlist (`benches/ota1_cm.sp`, `benches/ota2_cm.sp`). In ota2 the CMFB amplifier's
+  tail went from 1.75 to 3.5 units and its diode MND (with its cascode and the dummy MND2) to
+  twice the width, mirrored 1:2 into the unchanged M4: the VCMG pole moved to 7.1 MHz at
+  fast_hot, the CM margin to 60.5 to 68.8 deg at the five corners (60.3 deg worst at the
+  crossed corners) and the step's overshoot at fast_hot to 7.1 %. OTA2 takes 5 uW more; its CM error is
+  at most 2.91 mV, its worst CM mismatch sample 8.21 mV (8.97 before) and its offset
+  unchanged (1.10 mV 3 sigma). OTA1's CM loop reads 64.1 to 71.5 deg by the same probe
+  (70.5 to 78.0 deg by the old reading); it was not changed.
 
 ## Phase generator (clkgen)
 - **What:** the first-cut clkgen held 275 MOS, half of the whole modulator's device
@@ -586,14 +606,16 @@ Each block's short bench ran once at six crossings of the specification's ranges
 extracted int1 core: slow and cold at the high supply (ss, -20 C, 1.26 V), fast and hot at the
 low supply (ff, 85 C, 1.14 V), slow transistors with fast passives (ss, -20 C, 1.14 V, res and
 cap bcs), fast transistors with slow passives (ff, 85 C, 1.26 V, wcs), and the mixed processes
-sf and fs at 1.2 V and 27 C (`benches/crossed.toml`). The ota1_ac, ota2_ac, int1_settle and
-dac_trim runs were made before the adder's P2 reset changed (their adder is a load in P2 only).
+sf and fs at 1.2 V and 27 C (`benches/crossed.toml`). The int1_settle and dac_trim runs were
+made before the adder's P2 reset changed (their adder is a load in P2 only); the ota1_ac and
+ota2_ac rows come from a later run with the CM loop read by double injection and ota2's
+CMFB amplifier at twice its current.
 
 | bench | worst figure over the six crossings | where | bar |
 |---|---|---|---|
 | switch_window | switch budget 0.65 | ss, fast passives | <= 1 |
-| ota1_ac | A0 61.3 dB, PM 63.2 deg, CM PM 70.4 deg, CM error 2.96 mV | ff, 1.14 V, 85 C | 60 dB, 60 deg, 45 deg, 5 mV |
-| ota2_ac | PM 72.6 deg, CM PM 47.8 deg, CM error 2.74 mV | ff, 1.14 V, 85 C | 60 deg, 45 deg, 5 mV |
+| ota1_ac | A0 61.3 dB, PM 63.2 deg, CM PM 64.0 deg, CM error 2.96 mV | ff, 1.14 V, 85 C | 60 dB, 60 deg, 45 deg, 5 mV |
+| ota2_ac | PM 72.6 deg, CM PM 60.3 deg, CM error 2.91 mV | ff, 85 C (1.14 V; CM error at 1.26 V with slow passives) | 60 deg, 45 deg, 5 mV |
 | int1_settle | 63.0 ns | ff, 1.14 V, 85 C | 85 ns |
 | dac_trim | code 0 -3.39 %, code 31 +3.14 %, DAC sign right | ss, cold, 1.26 V | <= -3.1 %, >= 2.9 % |
 | clkgen | non-overlap 2.31 ns, mirror lead 0.45 ns, P1E lead 1.46 ns, every sequence flag 1 | ff, 1.14 V, 85 C; ss, fast passives | 2, 0.3, 1 ns |
