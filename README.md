@@ -64,7 +64,8 @@ the datasheet's section on the analog input gives the rest.
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
 an empty HOME, started 2026-12-21 09:34 UTC on commit 34644f4 on six cores of this machine (its
-table is `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its
+table is `build/signoff/dsm/spec/table.md`, not committed), except the rows that name a later
+`signoff sim` run. The int1 core is simulated on its
 C-only extraction with its parallel fingers merged, every other cell on its schematic with
 estimated wire loads; the model rows come from the error-and-noise model fed by that corner's
 block simulations. "Worst" is the worst of the five corners (tt; slow_cold ss 1.14 V -20 C;
@@ -84,13 +85,13 @@ names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 | int1_settling (real clkgen phases) | <= 85 ns | 61.8 ns | fast_hot | extracted | met |
 | ota1_psrr, worst of 30 samples | >= 30 dB | 75.4 dB | tt | extracted | met |
 | ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | extracted, schematic | met |
-| ota1_cm_phase_margin, ota2_cm_phase_margin | >= 45 deg | 70.5 deg, 48.0 deg | fast_hot | extracted, schematic | met |
+| ota1_cm_phase_margin, ota2_cm_phase_margin, by double injection (`signoff sim` on 7427d08) | >= 45 deg | 64.1 deg, 60.5 deg | fast_hot | extracted, schematic | met |
 | logic_bench (Icarus against the model, reset test) | 0 failures | 0 | | logic | met |
 | logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 80.5 ns, 0.094 ns | | routed logic | met |
 | logic_route_violations, logic_electrical_violations (project) | 0 | 0, 0 | | routed logic | met |
 | switch_budget (project) | <= 1 | 0.72 | slow_hot | schematic | met |
-| ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 2.66 mV | fast_hot | extracted, schematic | met |
-| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | 6.71 mV, 8.97 mV | tt | extracted, schematic | met |
+| ota1_output_cm, ota2_output_cm (project; `signoff sim` on 7427d08) | <= 5 mV | 2.75 mV, 2.91 mV | fast_hot | extracted, schematic | met |
+| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples (`signoff sim` on 7427d08) | +-10 mV | 6.71 mV, 8.21 mV | tt | extracted, schematic | met |
 | ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | extracted, schematic | met |
 | int1_flip_symmetry (project), from the model bench's pole runs | <= 0.05 % | 0.045 % | fast_cold | extracted | met |
 | comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | schematic | met |

@@ -109,7 +109,14 @@ measured by the bench named, at the corner named.
   crossed corners) and the step's overshoot at fast_hot to 7.1 %. OTA2 takes 5 uW more; its CM error is
   at most 2.91 mV, its worst CM mismatch sample 8.21 mV (8.97 before) and its offset
   unchanged (1.10 mV 3 sigma). OTA1's CM loop reads 64.1 to 71.5 deg by the same probe
-  (70.5 to 78.0 deg by the old reading); it was not changed.
+  (70.5 to 78.0 deg by the old reading); it was not changed. The ten whole runs of `agree` on
+  the changed ota2 (`signoff sim`, five corners) took 160.6 to 166.7 time points a cycle and
+  4.68 to 4.89 Newton iterations a point, as before; at tt the +-0.5 FS means (0.50122,
+  -0.50122 FS) did not move and the analog power rose from 0.7923 to 0.7973 mW. One run (tt,
+  +0.5 FS) stalled with 'timestep too small' at 49.517 us, 5.9 ns after a CLK fall and past
+  the clock's last flat corner, and passed on its second attempt (2087 s of CPU in all); the
+  tt pair of the old ota2, run beside it, passed on the first. One stall in ten runs is not
+  enough to tell whether the change makes stalls likelier, so the change was kept.
 
 ## Phase generator (clkgen)
 - **What:** the first-cut clkgen held 275 MOS, half of the whole modulator's device
