@@ -134,8 +134,8 @@ wire loads.
      - Ideal input sources hide the 24 kohm sampled load of each pin.
      - medium
      - Input from 100 ohm and 2 pF a pin in every whole-modulator bench and int1 bench; a
-       source term in the model and the tester; the datasheet gives the input's equivalent load
-       and the source resistance for 0.1 % of gain drift.
+       source term in the model and the tester (wrong for that source, RV-9); the datasheet
+       says when the source costs gain.
      - ``agree``, ``int1_settle``, ``int1_pole``, ``dac_trim`` decks; the model's
        ``input_gain`` (0.9959 at tt) and the trim bench's ``source_term``; the datasheet's
        section on the analog input

@@ -56,9 +56,11 @@ q[n] = u[n] + 4 y1[n] + 8 y2[n]; v[n] = sign(q[n]). The demodulated bitstream is
 | TRIM4..TRIM0 | static gain trim, 16 nominal | static |
 | OUT, CHOP | bitstream v (1 = +1) and chop sign s (0 = +1), a matching pair at each rising edge of CLK | - |
 
-Each input pin is a sampled load of about 24 kohm to its CM (Cs1 recharged every cycle), so
-the source resistance enters the gain. Code 16 is centred for the recommended 100 ohm a pin;
-the datasheet's section on the analog input gives the rest.
+Each input pin recharges Cs1 (8 pF) in every P1. From the recommended 100 ohm and 2 pF a pin,
+Cs1 settles within P1, so the source costs no gain. Code 16 was centred on a source term that
+holds only behind a filter capacitor much larger than Cs1, which is why the transistors read a
+gain 0.16 % to 0.32 % above unity at code 16 (agree's sinc2 means at the five corners). The
+datasheet's sections on the pins and the analog input give the power-up order and the rest.
 
 ## Results
 
@@ -77,7 +79,7 @@ names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 | sndr_peak | >= 76 dB | 79.96 dB (81.11 at tt) | slow_hot | model | met |
 | sndr_peak_80 (stretch) | >= 80 dB | 79.96 dB | slow_hot | model | missed (stretch, listed in `signoff/pending`) |
 | ripple_spur (stretch), 50 mV at 1 kHz, worst PSRR sample | <= -100 dBFS | -106.6 dBFS | fast_cold | model | met, but the model has no in-band supply path yet (review-RV-15 in `signoff/pending`) |
-| gain_error_trimmed, 20 samples a corner | +-0.25 % | +-0.026 % | | model | met |
+| gain_error_trimmed, 20 samples a corner; the model does not yet contain the transistors' own gain at code 16 (review-RV-10 in `signoff/pending`) | +-0.25 % | +-0.026 % | | model | met |
 | model_agreement (sinc2 means, +-0.5 FS) | <= 0.5 % FS | 0.208 % FS | slow_hot | model, extracted | met |
 | dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.122 % at tt; 0.159 % worst | tt; slow_cold, slow_hot | extracted | met |
 | analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.792 mW | tt | extracted | met |

@@ -59,16 +59,23 @@ demodulated bitstream d = s v carries the input in its low-frequency band.
 | OUT | digital output | bitstream v, 1 for v = +1 |
 | CHOP | digital output | chop sign s, 0 for s = +1 |
 
+Bring up VDDA and VDDD before, or together with, VREFP, VREFN, VCMI, VCMO and the inputs. The
+DAC's PMOS switches pass VREFP and have their n-wells on VDDD, so a reference pin above VDDD
+forward-biases the switches' wells and drives current into the unpowered VDDD rail. A
+reference taken from an always-on rail must be switched with VDDD.
+
 ## Analog input
 
-Each input pin drives the sampling capacitor Cs1 (8 pF) once a cycle, so it is an equivalent
-load of 1/(Cs1 fs) = 24.4 kohm to about 0.25 V in parallel with the pin's own capacitance. The
-source resistance Rs enters the gain as -Rs/(Rs + 24.4 kohm). Code 16 is centred for the
-recommended source of 100 ohm in series a pin with 2 pF to VSS a pin (a buffer's output and its
-routing): -0.41 % from the source, made up by the reference capacitance. The trim at 27 C takes
-out any other fixed source resistance within its range, but a source that changes by 24 ohm
-after trim moves the gain by 0.1 %. Use a low-impedance driver whose resistance holds over
-temperature, and place the 2 pF filter capacitors close to the pins.
+Each input pin recharges the sampling capacitor Cs1 (8 pF) in every P1. From the recommended
+source of 100 ohm in series a pin with 2 pF to VSS a pin (a buffer's output and its routing),
+Cs1 settles within P1 (the source's time constant with Cs1, 100 ohm times 10 pF, is 1 ns
+against about 90 ns of P1), so the source costs no gain.
+This holds for any source under which Cs1 settles completely within P1. Behind a filter
+capacitor much larger than Cs1, the pin is recharged only on average, and it then acts as a
+load of 1/(Cs1 fs) = 24.4 kohm that lowers the gain by Rs/(Rs + 24.4 kohm). Code 16 was
+centred on that term for a 100 ohm source, which is why the transistors read a gain above
+unity at code 16 (gain error before trim in the table below). Use a low-impedance driver and
+keep the pin capacitance small, so that Cs1 settles within P1.
 
 ## Timing
 
@@ -158,9 +165,8 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 | OTA1 noise (estimate from .noise) | -4 dBFS | -85.7 | -85.2 | -84.5 | dBc | model |
 | supply ripple spur | 50 mV at 1 kHz on VDDA, worst PSRR sample | | -108.6 | -106.6 | dBFS | model |
 | DC error | chopped DC of +-0.5 FS, larger of the two | 0.085 | 0.122 | 0.159 | % FS | extracted |
-| gain error, transistors | code 16 | +0.16 | +0.24 | +0.32 | % | extracted |
-| gain error after trim | 20 mismatch samples a corner | -0.026 | | +0.026 | % | model |
-| gain error before trim | 20 mismatch samples a corner | -0.026 | | +0.026 | % | model |
+| gain error before trim | code 16, sinc2 means of +-0.5 FS | +0.16 | +0.24 | +0.32 | % | extracted |
+| gain error after trim | 20 mismatch samples a corner; model, which does not yet contain the transistors' own gain at code 16 | -0.026 | | +0.026 | % | model |
 | reference charge at code 0 against 16 | | -3.49 | -3.45 | -3.41 | % | extracted |
 | reference charge at code 31 against 16 | | +3.15 | +3.19 | +3.23 | % | extracted |
 | model against transistors | sinc2 means of +-0.5 FS | 0.122 | 0.183 | 0.208 | % FS | model, extracted |
@@ -180,8 +186,6 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 
 At each corner the model takes the worst of 30 fixed-seed mismatch samples for the OTA offsets
 and for OTA1's PSRR.
-The transistors read a gain 0.2 % to 0.4 % above the model's at code 16, so a part trimmed at
-27 C is expected to hold code 16 or 17.
 
 ## Typical performance
 

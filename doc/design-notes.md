@@ -483,8 +483,8 @@ measured by the bench named, at the corner named.
   0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
   +-0.5 FS means (bar 0.5 %). The missing 0.2 % to 0.4 % was not traced (candidates: charge
   injection of the DAC and sampling switches, and the schematic wire loads of front1, which the
-  model does not read). A production trim measures the part itself, so it would hold code 16 or
-  17.
+  model does not read). A production trim measures the part itself; no run of the project has
+  yet shown which code such a part would take.
 - **What:** at OSR 64 and -3 dBFS the ideal loop itself reaches only about 70 dB, so the
   finite-gain curve crosses 70 dB where the leakage loss meets that plateau (28.7 dB of A0);
   a single tone moves the SNDR by up to 1 dB there, so the sweep averages four tones.
