@@ -117,8 +117,8 @@ Lsvs xs.vc vcss 1Meg
 * 1e11 ohm from every node to ground (ngspice rshunt): without it the .op can fail at single
 * corners and fall back silently to a transient op with wrong values; 100 G ohm is idle at every
 * measured frequency and 1 % of the DC-only loop's 1 G ohm
-* noopiter: at tt, with the CMFB amplifier at 3.5 units, the plain first iteration and both
-* gmin steppings failed and only source stepping converged (50 s); gmin stepping first converges.
+* noopiter: gmin stepping first. Once the CMFB amplifier's current was raised, the plain first
+* iteration and both gmin steppings failed at tt and only source stepping converged (50 s).
 .options rshunt=1e11 noopiter
 * starting guesses for the operating point (outputs at their targets, VC at VCMO)
 .nodeset v(outpa)=0.26 v(outna)=0.26 v(xa.vc)=0.26 v(outpl)=0.16 v(outnl)=0.36 v(xl.vc)=0.26

@@ -39,12 +39,12 @@ C {lab_pin.sym} 880 0 0 1 {name=l14 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
 T {M7B: W=45u L=1u ng=18. as M7A} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCT l=1u w=8.75u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCT l=1u w=13.125u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=VSC}
 C {lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDDA}
-T {MCT: W=8.75u L=1u ng=4. CMFB error-amp tail 3.5x ref: 1.75 units a side, x2 in M4 = exactly the 3.5 units the loads lack (no systematic CM error); the diode current sets the VCMG pole} 1160 40 0 0 0.2 0.2 {}
+T {MCT: W=13.125u L=1u ng=6. CMFB error-amp tail 5.25x ref: 2.625 units a side, x4/3 in M4 = exactly the 3.5 units the loads lack (no systematic CM error); the diode current sets the VCMG pole} 1160 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB1 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1480 0 0 1 {name=l22 sig_type=std_logic lab=IB}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 2120 270 0 0 {name=l61 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 2080 300 0 1 {name=l62 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 2120 330 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {M4A: W=17.5u L=4u ng=4. CMFB-controlled load, 2x MND (3.5 units): CM loop transconductance. 8x the area of 8.75u/1u cuts its Vth mismatch (referred by gm4/gm1) 2.8x. Its gate capacitance on VCMG sets the CM loop's second pole, which MND's current keeps above the crossover} 2060 340 0 0 0.2 0.2 {}
+T {M4A: W=17.5u L=4u ng=4. CMFB-controlled load, 4/3 x MND (3.5 units): CM loop transconductance. 8x the area of 8.75u/1u cuts its Vth mismatch (referred by gm4/gm1) 2.8x. Its gate capacitance on VCMG sets the CM loop's second pole, which MND's current keeps above the crossover} 2060 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4B l=4u w=17.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=XB}
 C {lab_pin.sym} -20 600 0 1 {name=l66 sig_type=std_logic lab=VCMG}
@@ -175,24 +175,24 @@ C {lab_pin.sym} 880 900 0 1 {name=l102 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 920 870 0 0 {name=l103 sig_type=std_logic lab=VSC}
 C {lab_pin.sym} 920 900 0 0 {name=l104 sig_type=std_logic lab=VSC}
 T {MC2: W=10u L=1u ng=2. CMFB pair, reference gate VCMO; sized as MC1} 860 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MND l=4u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MND l=4u w=13.125u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l105 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1180 900 0 1 {name=l106 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 1220 930 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {MND: W=8.75u L=4u ng=2. CMFB reference mirrored 1:2 to M4A/B (M4's finger); its 1/gm puts the VCMG pole at about twice the CM crossover; gate at the cascode top so its Vds equals M4's} 1160 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M5D l=0.5u w=8.6154u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MND: W=13.125u L=4u ng=3. CMFB reference mirrored 3:4 to M4A/B (M4's finger); its 1/gm puts the VCMG pole at about three times the CM crossover; gate at the cascode top so its Vds equals M4's} 1160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M5D l=0.5u w=12.923u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l109 sig_type=std_logic lab=VCMG}
 C {lab_pin.sym} 1480 900 0 1 {name=l110 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1520 930 0 0 {name=l111 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1520 900 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {M5D: W=8.6154u L=0.5u ng=2. cascode of the CMFB reference, M5's density} 1460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MND2 l=4u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5D: W=12.923u L=0.5u ng=3. cascode of the CMFB reference, M5's density} 1460 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MND2 l=4u w=13.125u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l113 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 1780 900 0 1 {name=l114 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 1820 930 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {MND2: W=8.75u L=4u ng=2. dummy diode as MND: keeps the pair symmetric} 1760 940 0 0 0.2 0.2 {}
+T {MND2: W=13.125u L=4u ng=3. dummy diode as MND: keeps the pair symmetric} 1760 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CAA w=8.1u l=8.1u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 870 0 0 {name=l117 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 930 0 0 {name=l118 sig_type=std_logic lab=OUTP}

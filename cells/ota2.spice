@@ -5,7 +5,7 @@ XM0 IB IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 m=1
 XMT VS IB VDDA VDDA sg13_lv_pmos w=32.5u l=1u ng=13 m=1
 XM7A OUTP IB VDDA VDDA sg13_lv_pmos w=45u l=1u ng=18 m=1
 XM7B OUTN IB VDDA VDDA sg13_lv_pmos w=45u l=1u ng=18 m=1
-XMCT VSC IB VDDA VDDA sg13_lv_pmos w=8.75u l=1u ng=4 m=1
+XMCT VSC IB VDDA VDDA sg13_lv_pmos w=13.125u l=1u ng=6 m=1
 XMB1 VBN IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 m=1
 XMB2 VBC IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 m=1
 XM1A D1A INP VS VS sg13_lv_pmos w=128u l=1u ng=16 m=1
@@ -29,9 +29,9 @@ XCCA ZA OUTP cap_cmim w=38u l=38u m=1
 XCCB ZB OUTN cap_cmim w=38u l=38u m=1
 XMC1 VCMG VC VSC VSC sg13_lv_pmos w=10u l=1u ng=2 m=1
 XMC2 DC2 VCMO VSC VSC sg13_lv_pmos w=10u l=1u ng=2 m=1
-XMND XD VCMG VSS VSS sg13_lv_nmos w=8.75u l=4u ng=2 m=1
-XM5D VCMG VBC XD VSS sg13_lv_nmos w=8.6154u l=0.5u ng=2 m=1
-XMND2 DC2 DC2 VSS VSS sg13_lv_nmos w=8.75u l=4u ng=2 m=1
+XMND XD VCMG VSS VSS sg13_lv_nmos w=13.125u l=4u ng=3 m=1
+XM5D VCMG VBC XD VSS sg13_lv_nmos w=12.923u l=0.5u ng=3 m=1
+XMND2 DC2 DC2 VSS VSS sg13_lv_nmos w=13.125u l=4u ng=3 m=1
 XCAA VC OUTP cap_cmim w=8.1u l=8.1u m=1
 XCAB VC OUTN cap_cmim w=8.1u l=8.1u m=1
 XCBA TA BA cap_cmim w=4.05u l=4.05u m=1
