@@ -144,7 +144,7 @@ wire loads.
      - medium
      - Marked wire-load capacitors (CW...) in every undrawn leaf; the int1 core is drawn and
        extracted.
-     - ``ota1_ac``, ``ota2_ac`` on the real int1 and int2 cells: PM 63.2 and 72.7 deg, CM PM 64.1 and 60.5 deg worst (``signoff sim``, 7427d08), met
+     - ``ota1_ac``, ``ota2_ac`` on the real int1 and int2 cells: PM 63.2 and 72.7 deg, CM PM 64.1 and 68.9 deg worst (``signoff sim``, 490fa34), met
    * - RV-4
      - Bench phases, IBIAS and the comparator's common mode were not those of the circuit.
      - medium
@@ -243,8 +243,8 @@ wire loads.
      - CM margin read as x/(1 - x), about 5 deg high; by double injection OTA2 had 43.1 deg at
        fast_hot (bar 45).
      - high
-     - Double injection at MC1's gate; OTA2's CMFB amplifier at twice its current.
-     - ``ota1_ac``, ``ota2_ac`` (``signoff sim``, 7427d08): 64.1 and 60.5 deg worst, met
+     - Double injection at MC1's gate; OTA2's CMFB amplifier at three times its current.
+     - ``ota1_ac``, ``ota2_ac`` (``signoff sim``, 490fa34): 64.1 and 68.9 deg worst, met
    * - RV-21
      - No planted layout slip that LVS cannot see.
      - low

@@ -87,13 +87,13 @@ names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 | int1_settling (real clkgen phases) | <= 85 ns | 61.8 ns | fast_hot | extracted | met |
 | ota1_psrr, worst of 30 samples | >= 30 dB | 75.4 dB | tt | extracted | met |
 | ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | extracted, schematic | met |
-| ota1_cm_phase_margin, ota2_cm_phase_margin, by double injection (`signoff sim` on 7427d08) | >= 45 deg | 64.1 deg, 60.5 deg | fast_hot | extracted, schematic | met |
+| ota1_cm_phase_margin, ota2_cm_phase_margin, by double injection (`signoff sim` on 490fa34) | >= 45 deg | 64.1 deg, 68.9 deg | fast_hot | extracted, schematic | met |
 | logic_bench (Icarus against the model, reset test) | 0 failures | 0 | | logic | met |
 | logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 80.5 ns, 0.094 ns | | routed logic | met |
 | logic_route_violations, logic_electrical_violations (project) | 0 | 0, 0 | | routed logic | met |
 | switch_budget (project) | <= 1 | 0.72 | slow_hot | schematic | met |
-| ota1_output_cm, ota2_output_cm (project; `signoff sim` on 7427d08) | <= 5 mV | 2.75 mV, 2.91 mV | fast_hot | extracted, schematic | met |
-| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples (`signoff sim` on 7427d08) | +-10 mV | 6.71 mV, 8.21 mV | tt | extracted, schematic | met |
+| ota1_output_cm, ota2_output_cm (project; `signoff sim` on 490fa34) | <= 5 mV | 2.75 mV, 3.02 mV | fast_hot | extracted, schematic | met |
+| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples (`signoff sim` on 490fa34) | +-10 mV | 6.71 mV, 9.58 mV | tt | extracted, schematic | met |
 | ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | extracted, schematic | met |
 | int1_flip_symmetry (project), from the model bench's pole runs | <= 0.05 % | 0.045 % | fast_cold | extracted | met |
 | comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | schematic | met |

@@ -138,7 +138,7 @@ VDDA = VDDD = 1.2 V, 27 C, recommended input source, CLK 5.12 MHz, code 16, unle
 and max are the extremes over the five corners below, typ is tt. Every figure was measured by
 the benches in one `.ci/run` in a fresh clone (commit 34644f4, started 2026-12-21 09:34 UTC),
 except the two CMFB phase margins, which `signoff sim` of ota1_ac and ota2_ac measured at the
-five corners on commit 7427d08.
+five corners on commit 490fa34.
 The source column says what was simulated: *model* is the error-and-noise model fed at that
 corner by block simulations of the transistors; *extracted* means the first integrator's core
 (ota1, caps1, mirror1) on its C-only extraction with the other cells as schematics with
@@ -178,7 +178,7 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 | OTA1 PSRR at 2.56 MHz | worst of 30 mismatch samples | 75.4 | | | dB | extracted |
 | OTA2 DC gain | | 63.8 | 75.1 | 78.6 | dB | schematic |
 | OTA2 loop phase margin | | 72.7 | 81.7 | 90.7 | deg | schematic |
-| OTA2 CMFB phase margin | charge-transfer phase, double injection | 60.5 | 65.0 | 68.8 | deg | schematic |
+| OTA2 CMFB phase margin | charge-transfer phase, double injection | 68.9 | 72.7 | 75.7 | deg | schematic |
 | first integrator settling | 0.05 % of a full step | 37.9 | 48.1 | 61.8 | ns | extracted |
 | comparator decision | 1 mV, slow_cold | | | 4.03 | ns | schematic |
 | comparator hysteresis | | | 0.046 | 0.077 | mV | schematic |

@@ -102,21 +102,28 @@ measured by the bench named, at the corner named.
   0.875 units drove the two 17.5u/4u M4 gates, sat at 4.0 MHz at fast_hot and added 40 deg of
   lag at the 3.5 MHz crossover. **Fix:** ota1_ac and ota2_ac read the CM loop by double
   injection at MC1's gate in a copy of the cell that `benches/ota_ac.py` makes from the
-  corner's netlist (`benches/ota1_cm.sp`, `benches/ota2_cm.sp`). In ota2 the CMFB amplifier's
-  tail went from 1.75 to 3.5 units and its diode MND (with its cascode and the dummy MND2) to
-  twice the width, mirrored 1:2 into the unchanged M4: the VCMG pole moved to 7.1 MHz at
-  fast_hot, the CM margin to 60.5 to 68.8 deg at the five corners (60.3 deg worst at the
-  crossed corners) and the step's overshoot at fast_hot to 7.1 %. OTA2 takes 5 uW more; its CM error is
-  at most 2.91 mV, its worst CM mismatch sample 8.21 mV (8.97 before) and its offset
-  unchanged (1.10 mV 3 sigma). OTA1's CM loop reads 64.1 to 71.5 deg by the same probe
-  (70.5 to 78.0 deg by the old reading); it was not changed. The ten whole runs of `agree` on
-  the changed ota2 (`signoff sim`, five corners) took 160.6 to 166.7 time points a cycle and
-  4.68 to 4.89 Newton iterations a point, as before; at tt the +-0.5 FS means (0.50122,
-  -0.50122 FS) did not move and the analog power rose from 0.7923 to 0.7973 mW. One run (tt,
-  +0.5 FS) stalled with 'timestep too small' at 49.517 us, 5.9 ns after a CLK fall and past
-  the clock's last flat corner, and passed on its second attempt (2087 s of CPU in all); the
-  tt pair of the old ota2, run beside it, passed on the first. One stall in ten runs is not
-  enough to tell whether the change makes stalls likelier, so the change was kept.
+  corner's netlist (`benches/ota1_cm.sp`, `benches/ota2_cm.sp`). In ota2 the CMFB amplifier
+  takes more current, so that its diode's 1/gm moves the VCMG pole above the crossover:
+  - First attempt, left out: tail 3.5 units, diode MND (with its cascode and the dummy MND2)
+    at twice the width, mirrored 1:2 into the unchanged M4. VCMG pole 7.1 MHz at fast_hot, CM
+    margin 60.5 to 68.8 deg, step overshoot 7.1 %, worst CM mismatch sample 8.21 mV. Its ten
+    whole runs kept their time points and iterations a cycle, but the +0.5 FS run at tt
+    stalled with 'timestep too small' at 49.517 us (5.9 ns after a CLK fall) in both runs
+    made of it, `signoff sim` and a fresh-clone CI: the restart cost about 850 s of CPU and
+    10 min of wall time on eight cores, over a tenth of the CI time (`ci-time`).
+  - Second attempt, taken: tail 5.25 units, MND and MND2 13.125u/4u in three fingers, M5D
+    12.923u, mirrored 3:4 into the unchanged M4, which still gets exactly 3.5 units. VCMG pole
+    10.0 MHz at fast_hot, CM margin 68.9 to 75.7 deg at the five corners (68.7 deg worst at
+    the crossed corners), step overshoot 1.0 %. OTA2 takes 10 uW more than before; CM error
+    at most 3.02 mV, worst CM mismatch sample 9.58 mV (8.97 before, bar 10), offset 1.10 mV 3
+    sigma as before. Its ten whole runs (`signoff sim agree`, five corners) took 160.5 to
+    166.7 time points a cycle and 4.69 to 4.90 Newton iterations a point with the same sinc2
+    means as before; one (fast_cold, +0.5 FS) stalled at 4.594 us and passed on its second
+    attempt, 78 s of CPU lost.
+  OTA1's CM loop reads 64.1 to 71.5 deg by the new probe (70.5 to 78.0 deg by the old
+  reading); it was not changed. At tt, ota2_ac's operating point then converged only by
+  source stepping (50 s against 13 s); gmin stepping first (`noopiter`, as in ota1_ac)
+  converges at every corner.
 
 ## Phase generator (clkgen)
 - **What:** the first-cut clkgen held 275 MOS, half of the whole modulator's device
@@ -616,13 +623,13 @@ cap bcs), fast transistors with slow passives (ff, 85 C, 1.26 V, wcs), and the m
 sf and fs at 1.2 V and 27 C (`benches/crossed.toml`). The int1_settle and dac_trim runs were
 made before the adder's P2 reset changed (their adder is a load in P2 only); the ota1_ac and
 ota2_ac rows come from a later run with the CM loop read by double injection and ota2's
-CMFB amplifier at twice its current.
+CMFB amplifier at three times its first current.
 
 | bench | worst figure over the six crossings | where | bar |
 |---|---|---|---|
 | switch_window | switch budget 0.65 | ss, fast passives | <= 1 |
 | ota1_ac | A0 61.3 dB, PM 63.2 deg, CM PM 64.0 deg, CM error 2.96 mV | ff, 1.14 V, 85 C | 60 dB, 60 deg, 45 deg, 5 mV |
-| ota2_ac | PM 72.6 deg, CM PM 60.3 deg, CM error 2.91 mV | ff, 85 C (1.14 V; CM error at 1.26 V with slow passives) | 60 deg, 45 deg, 5 mV |
+| ota2_ac | PM 72.6 deg, CM PM 68.7 deg, CM error 3.02 mV | ff, 85 C (1.14 V; CM error at 1.26 V with slow passives) | 60 deg, 45 deg, 5 mV |
 | int1_settle | 63.0 ns | ff, 1.14 V, 85 C | 85 ns |
 | dac_trim | code 0 -3.39 %, code 31 +3.14 %, DAC sign right | ss, cold, 1.26 V | <= -3.1 %, >= 2.9 % |
 | clkgen | non-overlap 2.31 ns, mirror lead 0.45 ns, P1E lead 1.46 ns, every sequence flag 1 | ff, 1.14 V, 85 C; ss, fast passives | 2, 0.3, 1 ns |
