@@ -8,8 +8,8 @@ that covers it with its latest result. Severity is *high* where the case breaks 
 or the loop, *medium* where it eats a budget or makes a figure untrustworthy, and *low* where
 it costs margin only.
 
-Unless a row says otherwise, the latest result comes from the CI run named in the README
-(``make test`` in a fresh clone of 34644f4, 2026-12-21 09:34 UTC, six cores) at the five corners, on the extracted
+Unless a row says otherwise, the latest result comes from the CI run of 34644f4
+(``make test`` in a fresh clone, 2026-12-21 09:34 UTC, six cores) at the five corners, on the extracted
 int1 core (ota1, caps1, mirror1) and the schematics of the other cells with their estimated
 wire loads.
 

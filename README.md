@@ -65,9 +65,8 @@ datasheet's sections on the pins and the analog input give the power-up order an
 ## Results
 
 Figures as measured by the benches in one run of `.ci/run` (`make test`) in a fresh clone with
-an empty HOME, started 2026-12-21 09:34 UTC on commit 34644f4 on six cores of this machine (its
-table is `build/signoff/dsm/spec/table.md`, not committed), except the rows that name a later
-`signoff sim` run. The int1 core is simulated on its
+an empty HOME, started 2026-12-21 22:50 UTC on commit c045bf8 on the eight cores of this machine
+(its table is `build/signoff/dsm/spec/table.md`, not committed). The int1 core is simulated on its
 C-only extraction with its parallel fingers merged, every other cell on its schematic with
 estimated wire loads; the model rows come from the error-and-noise model fed by that corner's
 block simulations. "Worst" is the worst of the five corners (tt; slow_cold ss 1.14 V -20 C;
@@ -76,24 +75,24 @@ names fewer. The datasheet (`doc/datasheet.md`) gives min, typ and max.
 
 | row (locked unless marked) | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| sndr_peak | >= 76 dB | 79.96 dB (81.11 at tt) | slow_hot | model | met |
-| sndr_peak_80 (stretch) | >= 80 dB | 79.96 dB | slow_hot | model | missed (stretch, listed in `signoff/pending`) |
-| ripple_spur (stretch), 50 mV at 1 kHz, worst PSRR sample | <= -100 dBFS | -106.6 dBFS | fast_cold | model | met, but the model has no in-band supply path yet (review-RV-15 in `signoff/pending`) |
+| sndr_peak | >= 76 dB | 80.38 dB (81.20 at tt) | fast_hot | model | met |
+| sndr_peak_80 (stretch) | >= 80 dB | 80.38 dB | fast_hot | model | met |
+| ripple_spur (stretch), 50 mV at 1 kHz, worst PSRR sample | <= -100 dBFS | -106.7 dBFS | fast_hot | model | met, but the model has no in-band supply path yet (review-RV-15 in `signoff/pending`) |
 | gain_error_trimmed, 20 samples a corner; the model does not yet contain the transistors' own gain at code 16 (review-RV-10 in `signoff/pending`) | +-0.25 % | +-0.026 % | | model | met |
 | model_agreement (sinc2 means, +-0.5 FS) | <= 0.5 % FS | 0.208 % FS | slow_hot | model, extracted | met |
 | dc_conversion, dc_conversion_corners (+-0.5 FS, 255-tap sinc2 means) | <= 1 % FS | 0.122 % at tt; 0.159 % worst | tt; slow_cold, slow_hot | extracted | met |
-| analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.792 mW | tt | extracted | met |
+| analog_power (VDDA and IBIAS, from the transient) | <= 1.5 mW | 0.802 mW | tt | extracted | met |
 | ota1_dc_gain | >= 60 dB | 61.3 dB (70.3 at tt) | fast_hot | extracted | met |
 | int1_settling (real clkgen phases) | <= 85 ns | 61.8 ns | fast_hot | extracted | met |
 | ota1_psrr, worst of 30 samples | >= 30 dB | 75.4 dB | tt | extracted | met |
 | ota1_phase_margin, ota2_phase_margin | >= 60 deg | 63.2 deg, 72.7 deg | fast_hot | extracted, schematic | met |
-| ota1_cm_phase_margin, ota2_cm_phase_margin, by double injection (`signoff sim` on 490fa34) | >= 45 deg | 64.1 deg, 68.9 deg | fast_hot | extracted, schematic | met |
+| ota1_cm_phase_margin, ota2_cm_phase_margin, by double injection | >= 45 deg | 64.1 deg, 68.9 deg | fast_hot | extracted, schematic | met |
 | logic_bench (Icarus against the model, reset test) | 0 failures | 0 | | logic | met |
 | logic_setup_slack, logic_hold_slack (slow and fast, 5 % derate) | >= 0 ns | 80.5 ns, 0.094 ns | | routed logic | met |
 | logic_route_violations, logic_electrical_violations (project) | 0 | 0, 0 | | routed logic | met |
 | switch_budget (project) | <= 1 | 0.72 | slow_hot | schematic | met |
-| ota1_output_cm, ota2_output_cm (project; `signoff sim` on 490fa34) | <= 5 mV | 2.75 mV, 3.02 mV | fast_hot | extracted, schematic | met |
-| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples (`signoff sim` on 490fa34) | +-10 mV | 6.71 mV, 9.58 mV | tt | extracted, schematic | met |
+| ota1_output_cm, ota2_output_cm (project) | <= 5 mV | 2.75 mV, 3.02 mV | fast_hot | extracted, schematic | met |
+| ota1_cm_mismatch, ota2_cm_mismatch (project), 30 samples | +-10 mV | 6.71 mV, 9.58 mV | tt | extracted, schematic | met |
 | ota1_offset, ota2_offset (project), 3 sigma of 30 samples | +-4, +-1.5 mV | -2.49 mV, -1.10 mV | tt | extracted, schematic | met |
 | int1_flip_symmetry (project), from the model bench's pole runs | <= 0.05 % | 0.045 % | fast_cold | extracted | met |
 | comp_delay (project), at 1 mV | <= 5 ns | 4.03 ns | slow_cold | schematic | met |
@@ -110,10 +109,11 @@ clean and LVS matched for ota1 (135 x 205 um), caps1 (312 x 464 um) and mirror1 
 and its two planted layout faults (a crossed pair, a dropped shield in caps1) are caught. The
 dsm configuration ends SIGNOFF PASS with its five planted faults caught. A whole-modulator run
 of 274 cycles costs 161 to 167 time points a cycle and 4.7 to 4.9 Newton iterations a point,
-988 to 1077 s of CPU in that CI, where ten such runs share the machine with the other benches.
-That misses the architecture's budget of 10 min for 322 cycles (`whole-run-cpu` in
-`signoff/pending`), and the CI misses its aims of 30 min on eight cores and 100 min on two
-(`ci-time`; `doc/ci-times.md`).
+782 to 862 s of CPU in that CI, where ten such runs share the machine with the other benches;
+one (fast_cold, +0.5 FS) stalled at 4.6 us and passed on its restart. That misses the
+architecture's budget of 10 min for 322 cycles (`whole-run-cpu` in `signoff/pending`). The CI
+took 1874 s (31 min) on eight cores and 13,437 s of CPU, so it misses its aims of 30 min on
+eight cores and 100 min on two (`ci-time`; `doc/ci-times.md`).
 
 ## Set-up
 

@@ -16,38 +16,49 @@ HOME.
 | c5df8d4 (whole runs at trtol 14) | 8 | 2282 s (38 min) | 16,594 s | 2081 s | 139 s | SIGNOFF PASS |
 | 34644f4 | 6 (`taskset -c 2-7`), beside the two-core run | 3000 s (50 min) | 17,100 s | 2792 s | 142 s | SIGNOFF PASS |
 | 34644f4 | 2 (`taskset -c 0,1`), beside the six-core run for its first 50 min | 8677 s (145 min) | 17,079 s | 8330 s | 261 s | SIGNOFF PASS |
+| deb437d (first sizing of ota2's CMFB amplifier, left out) | 8 | 2464 s (41 min), one whole run restarted late | 15,006 s | not kept | not kept | SIGNOFF PASS |
+| c045bf8 | 8 | 1874 s (31 min), one whole run restarted early | 13,437 s | 1722 s | 104 s | SIGNOFF PASS |
 
 Neither aim is met: 30 min on eight cores and 100 min on two (`ci-time` in `signoff/pending`).
 The two-core run took 145 min, past the 120-minute limit at which a submission lands, so a
 two-core host of this speed cannot land the project until its CPU falls.
 On eight cores the dsm rows start the ten whole runs about seven minutes in, and these then
-run side by side for 20 to 30 minutes; on two cores the CI is bound by its CPU, about
-16,500 s on this machine, so it takes about as long as half of that.
+run side by side for 20 to 30 minutes; on two cores the CI is bound by its CPU, 13,400 to
+17,100 s on this machine, so it takes about as long as half of that (c045bf8 was not run on
+two cores; its CPU would take about 112 min there). A whole run that stalls is restarted from
+the beginning, so a late stall adds its CPU and its wall time to the CI (deb437d: the tt +0.5
+FS run, about 10 min on eight cores), an early one almost nothing (c045bf8: fast_cold +0.5
+FS at 4.6 us, 78 s of CPU).
 
 ## CPU by bench
 
-From the six-core CI run of 34644f4, summed over every corner and sample.
+From the six-core CI run of 34644f4 and the eight-core CI run of c045bf8, summed over every
+corner and sample.
 
-| bench | runs | CPU |
-|---|---|---|
-| agree | 5 corners, two whole runs and the model half each | 10,679 s |
-| model | 5 corners, 70 block runs each | 1605 s |
-| comp | 30 mismatch samples at tt | 1415 s |
-| dac_trim | 5 corners, four transients each | 575 s |
-| flow | once, two cores | 500 s |
-| clkgen | 5 corners and 10 mismatch samples | 435 s |
-| trim | 5 corners, 20 samples each | 370 s |
-| fault ci2_half | model at tt | 328 s |
-| int1_settle | 5 corners | 230 s |
-| fault dac_swapped | dac_trim at tt, with the copy's build | 122 s |
-| ota2_ac, ota1_ac | 5 corners each | 105 s, 95 s |
-| int1 configuration | DRC, LVS, extraction, its rows and faults | 65 s |
-| ota_offset, ota1_psrr | 30 mismatch samples at tt each | 20 s, 12 s |
-| other (cells, logic, the logic fault) | | 9 s |
-| total | | 16,561 s |
+| bench | runs | CPU, 34644f4 | CPU, c045bf8 |
+|---|---|---|---|
+| agree | 5 corners, two whole runs and the model half each | 10,679 s | 8418 s |
+| model | 5 corners, 70 block runs each | 1605 s | 1171 s |
+| comp | 30 mismatch samples at tt | 1415 s | 1047 s |
+| dac_trim | 5 corners, four transients each | 575 s | 470 s |
+| flow | once, two cores | 500 s | 418 s |
+| clkgen | 5 corners and 10 mismatch samples | 435 s | 339 s |
+| trim | 5 corners, 20 samples each | 370 s | 337 s |
+| fault ci2_half | model at tt | 328 s | 232 s |
+| int1_settle | 5 corners | 230 s | 204 s |
+| fault dac_swapped | dac_trim at tt, with the copy's build | 122 s | 82 s |
+| ota2_ac, ota1_ac | 5 corners each (c045bf8: with the CM deck) | 105 s, 95 s | 62 s, 75 s |
+| int1 configuration | DRC, LVS, extraction, its rows and faults | 65 s | 44 s |
+| ota_offset, ota1_psrr | 30 mismatch samples at tt each | 20 s, 12 s | 19 s, 11 s |
+| other (cells, logic, the logic fault) | | 9 s | 3 s |
+| total | | 16,561 s | 12,932 s |
 
-The whole runs alone take 10,300 s of it; the model half of `agree` took 37 to 61 s a corner,
-down from 206 to 233 s in the CI run of c5df8d4. The changes that cut the rest, against the
+The same benches took about a quarter less CPU in the CI of c045bf8, which ran alone on the
+machine, than in that of 34644f4, which ran beside the two-core CI. In the CI of c045bf8 the
+ten whole runs took 8285 s with the early restart and the model half of `agree` 28 to 31 s a
+corner.
+In the CI of 34644f4 the whole runs took 10,300 s and the model half of `agree` 37 to 61 s a
+corner, down from 206 to 233 s in the CI run of c5df8d4. The changes that cut the rest, against the
 CI run of 6b2339e: `dsm_tt` and its two whole runs left the sign-off (the locked rows read
 `agree` at tt); the planted Ci2 and DAC faults each run their bench once, at tt; `agree`'s
 model half runs only the block runs its DC means need; the int1 benches are shorter
@@ -72,6 +83,7 @@ runs of comp and switch_window went into the model bench and dac_trim).
 | trtol 14 in the CI of c5df8d4 (rejected: two stalls in a row at slow_hot) | 274 | 127 to 132 | 11 to 12 % | 4.7 to 5.0 | 721 to 816 s |
 | trtol 7 in the six-core CI of 34644f4, ten runs beside every other bench | 274 | 161 to 167 | 15 to 18 % | 4.7 to 4.9 | 988 to 1077 s |
 | trtol 7, tt, +0.5 FS, on a core of its own (outside CI) | 274 | 165 | 16 % | 4.85 | 1051 s (3.8 s a cycle) |
+| trtol 7 in the eight-core CI of c045bf8, ten runs beside every other bench | 274 | 161 to 167 | 15 to 18 % | 4.7 to 4.9 | 782 to 862 s |
 
 The budget is 10 min of CPU for a 322-cycle run at every corner, 1.86 s a cycle. The runs
 take 3.8 s a cycle on a core of their own and 3.6 to 3.9 s a cycle in CI, so the

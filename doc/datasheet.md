@@ -136,9 +136,7 @@ The code then holds over temperature and supply. `model/tester.py` is this proce
 
 VDDA = VDDD = 1.2 V, 27 C, recommended input source, CLK 5.12 MHz, code 16, unless noted. Min
 and max are the extremes over the five corners below, typ is tt. Every figure was measured by
-the benches in one `.ci/run` in a fresh clone (commit 34644f4, started 2026-12-21 09:34 UTC),
-except the two CMFB phase margins, which `signoff sim` of ota1_ac and ota2_ac measured at the
-five corners on commit 490fa34.
+the benches in one `.ci/run` in a fresh clone (commit c045bf8, started 2026-12-21 22:50 UTC).
 The source column says what was simulated: *model* is the error-and-noise model fed at that
 corner by block simulations of the transistors; *extracted* means the first integrator's core
 (ota1, caps1, mirror1) on its C-only extraction with the other cells as schematics with
@@ -158,19 +156,19 @@ estimated wire loads; *schematic* means schematics with estimated wire loads onl
 | signal band | | | 20 | | kHz | |
 | output rate after sinc2 by 128 | | | 40 | | kS/s | |
 | full scale (FS) | differential peak | | 0.2 | | V | |
-| peak SNDR | 20 kHz band, 3.2 kHz tone | 79.96 | 81.11 | 81.11 | dB | model |
-| SNDR | -4 dBFS | 79.26 | 80.11 | 80.47 | dB | model |
+| peak SNDR | 20 kHz band, 3.2 kHz tone | 80.38 | 81.20 | 81.22 | dB | model |
+| SNDR | -4 dBFS | 79.47 | 79.85 | 81.22 | dB | model |
 | quantization noise | -4 dBFS | | -85.7 | | dBc | model |
 | kT/C noise | -4 dBFS | -87.1 | -86.0 | -84.7 | dBc | model |
 | OTA1 noise (estimate from .noise) | -4 dBFS | -85.7 | -85.2 | -84.5 | dBc | model |
-| supply ripple spur | 50 mV at 1 kHz on VDDA, worst PSRR sample | | -108.6 | -106.6 | dBFS | model |
+| supply ripple spur | 50 mV at 1 kHz on VDDA, worst PSRR sample | | -108.7 | -106.7 | dBFS | model |
 | DC error | chopped DC of +-0.5 FS, larger of the two | 0.085 | 0.122 | 0.159 | % FS | extracted |
 | gain error before trim | code 16, sinc2 means of +-0.5 FS | +0.16 | +0.24 | +0.32 | % | extracted |
 | gain error after trim | 20 mismatch samples a corner; model, which does not yet contain the transistors' own gain at code 16 | -0.026 | | +0.026 | % | model |
 | reference charge at code 0 against 16 | | -3.49 | -3.45 | -3.41 | % | extracted |
 | reference charge at code 31 against 16 | | +3.15 | +3.19 | +3.23 | % | extracted |
 | model against transistors | sinc2 means of +-0.5 FS | 0.122 | 0.183 | 0.208 | % FS | model, extracted |
-| analog supply power | VDDA and IBIAS | | 0.792 | | mW | extracted |
+| analog supply power | VDDA and IBIAS | | 0.802 | | mW | extracted |
 | OTA1 DC gain | | 61.3 | 70.3 | 72.7 | dB | extracted |
 | OTA1 unity-gain frequency | | 28.6 | 37.1 | 46.6 | MHz | extracted |
 | OTA1 loop phase margin | charge-transfer phase | 63.2 | 70.0 | 74.5 | deg | extracted |
@@ -192,7 +190,7 @@ and for OTA1's PSRR.
 The plots were made by `make plots` (`doc/plots.py`) after the earlier CI run of 6b2339e,
 each from its own `signoff sim` run, which its caption line names together with what was
 simulated. They were not remade for this table, so their figures can differ from it
-(peak SNDR at tt: 80.69 dB then, 81.11 dB now).
+(peak SNDR at tt: 80.69 dB then, 81.20 dB now).
 
 ![Output spectrum](spectrum.png)
 

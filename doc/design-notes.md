@@ -483,8 +483,10 @@ measured by the bench named, at the corner named.
   against 80.36 dB in the CI run of 6b2339e (the other corners 80.19 to 81.11 dB; tt rose from
   80.69 to 81.11 dB). **Cause:** not traced. In between, the int1 pole runs that feed the model
   were shortened (one reset cycle, eight cycles in place of ten), which moves the measured
-  poles, and no other model input of that corner changed. **Fix:** none yet; the row is listed
-  in `signoff/pending` (sndr-peak-80) and the locked 76 dB holds with 3.96 dB to spare.
+  poles, and no other model input of that corner changed. **Fix:** none. In the CI run of
+  c045bf8 the row reads 80.38 to 81.22 dB (slow_hot 81.03 dB) and is met; that move was not
+  traced either. The model's peak is one seeded realization a tone level, and it moved by up
+  to 1 dB between these runs.
 - **Open:** at code 16 the transistors read a gain 0.16 % to 0.32 % above 1 (CI of ea72301),
   while the model and the tester, from the extracted capacitors, the source term and A0, put it
   0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
