@@ -485,8 +485,8 @@ measured by the bench named, at the corner named.
   were shortened (one reset cycle, eight cycles in place of ten), which moves the measured
   poles, and no other model input of that corner changed. **Fix:** none. In the CI run of
   c045bf8 the row reads 80.38 to 81.22 dB (slow_hot 81.03 dB) and is met; that move was not
-  traced either. The model's peak is one seeded realization a tone level, and it moved by up
-  to 1 dB between these runs.
+  traced either. The model's peak is one seeded realization a tone level, and it moved by
+  about 1 dB between these runs.
 - **Open:** at code 16 the transistors read a gain 0.16 % to 0.32 % above 1 (CI of ea72301),
   while the model and the tester, from the extracted capacitors, the source term and A0, put it
   0.07 % below; the model agrees with the transistors within 0.12 % to 0.20 % of FS on the
