@@ -72,11 +72,15 @@ def run_deck(bench, header, netlist, includes=()):
 
 
 def read_figures(log, names):
-    """The name = value lines of a run log; every name asked for must be there and finite."""
+    """The name = value lines of a run log; every name asked for must be there and finite,
+    and the operating point must not come from the transient fallback."""
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if bad:
         raise BlockRunError(f"{log}: {bad[0]}")
+    # A transient fallback leaves servos and latches where it stopped, so its figures are refused.
+    if "Transient op finished" in text:
+        raise BlockRunError(f"{log}: the operating point came from ngspice's transient fallback")
     found = {}
     for line in text.splitlines():
         m = VALUE.match(line)

@@ -150,6 +150,10 @@ def test_read_figures_needs_every_name(tmp_path):
     log.write_text("pole_a = 0.9991\nError: measure failed\n")
     with pytest.raises(BlockRunError, match="Error"):
         read_figures(log, ["pole_a"])
+    log.write_text("Note: Transient op started\nNote: Transient op finished successfully\n"
+                   "pole_a = 0.9991\n")
+    with pytest.raises(BlockRunError, match="transient fallback"):
+        read_figures(log, ["pole_a"])
 
 
 def kit_models():
