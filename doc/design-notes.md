@@ -116,7 +116,8 @@ measured by the bench named, at the corner named.
     10.0 MHz at fast_hot, CM margin 68.9 to 75.7 deg at the five corners (68.7 deg worst at
     the crossed corners), step overshoot 1.0 %. OTA2 takes 10 uW more than before; CM error
     at most 3.02 mV, worst CM mismatch sample 9.58 mV (8.97 before, bar 10), offset 1.10 mV 3
-    sigma as before. Its ten whole runs (`signoff sim agree`, five corners) took 160.5 to
+    sigma as before. Its ten whole runs (`signoff sim agree` on the netlist of 490fa34, five
+    corners) took 160.5 to
     166.7 time points a cycle and 4.69 to 4.90 Newton iterations a point with the same sinc2
     means as before; one (fast_cold, +0.5 FS) stalled at 4.594 us and passed on its second
     attempt, 78 s of CPU lost.
