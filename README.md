@@ -60,8 +60,8 @@ Each input pin recharges Cs1 (8 pF) in every P1. From the recommended 100 ohm an
 Cs1 settles within P1, so the source costs no gain. Code 16 was centred on a source term that
 holds only behind a filter capacitor much larger than Cs1, which is why the transistors read a
 gain 0.16 % to 0.32 % above unity at code 16 (agree's sinc2 means at the five corners, CI run
-of c045bf8). The
-datasheet's sections on the pins and the analog input give the power-up order and the rest.
+of c045bf8). The datasheet's sections on the pins and the analog input give the power-up order
+and the rest.
 
 ## Results
 
